@@ -1,0 +1,114 @@
+// Self-checking testbench of the tracker against a charge-balance stand-in of the analog loop.
+`timescale 1ns/1ps
+
+module tb_tracker;
+
+  logic [5:0]  in_bits;
+  logic [26:0] out_bits;
+  logic        rst_n = 1'b1, scan = 1'b0, outp = 1'b0, outn = 1'b0, tick = 1'b0, sampled = 1'b0;
+  logic        reset, pull, run, req, step, done, overrun;
+  logic [3:0]  coarse;
+  logic [5:0]  fine;
+  real         balance = 271.5;
+  int          failures = 0;
+  int          decisions = 0;
+  int          reversals = 0;
+  logic        last_up;
+  realtime     pull_fell, reset_rose;
+
+  assign in_bits = {rst_n, scan, outp, outn, tick, sampled};
+  logic [14:0] analog_bits;
+  logic [9:0]  code_pins;
+
+  assign {analog_bits, code_pins, done, overrun} = out_bits;
+  assign {reset, pull, run, req, step, coarse, fine} = ~analog_bits;
+  always @(code_pins) #1 if (code_pins !== {coarse, fine}) begin
+    $display("FAIL code pins %b against %b", code_pins, {coarse, fine});
+    failures++;
+  end
+
+  suctrak_logic dut (.in_bits, .out_bits);
+
+  // ANALOG STAND-IN
+  always @(step) tick <= #5 step && run;
+  always @(req) sampled <= #(req ? 60 : 1) req;
+  always @(sampled) begin
+    if (sampled) begin
+      #5;
+      outp = (32 * coarse + fine) > balance;
+      outn = !outp;
+      if (pull) begin
+        decisions++;
+        if (decisions > 1 && outn != last_up) reversals++;
+        last_up = outn;
+      end
+    end else begin
+      #1;
+      outp = 1'b0;
+      outn = 1'b0;
+    end
+  end
+  always @(negedge pull) pull_fell = $realtime;
+  always @(posedge reset) begin
+    reset_rose = $realtime;
+    if (pull) begin
+      $display("FAIL reset closed while pull is high at %0t", $realtime);
+      failures++;
+    end
+  end
+
+  task automatic convert(input real target, input int scan_ns, output int code);
+    balance = target;
+    decisions = 0;
+    reversals = 0;
+    scan = 1'b1;
+    #(scan_ns);
+    scan = 1'b0;
+    #200;
+    code = 32 * coarse + fine;
+  endtask
+
+  int code;
+
+  initial begin
+    #5 rst_n = 1'b0;
+    #10 rst_n = 1'b1;
+    #10;
+    if (!reset || pull || run || done || overrun) begin
+      $display("FAIL idle outputs after reset");
+      failures++;
+    end
+    if (32 * coarse + fine != 272) begin $display("FAIL reset code"); failures++; end
+
+    // BALANCED PADS
+    convert(271.5, 20000, code);
+    if (!done || overrun) begin $display("FAIL balanced conversion not done"); failures++; end
+    if (code < 271 || code > 272) begin $display("FAIL balanced code %0d", code); failures++; end
+    if (reversals != 3) begin $display("FAIL %0d sign changes, expected 3", reversals); failures++; end
+    if (reset_rose - pull_fell < 50) begin $display("FAIL reset closed %0t after pull fell", reset_rose - pull_fell); failures++; end
+
+    // ONE COARSE LSB UP, FROM THE PREVIOUS CODE
+    convert(304.0, 20000, code);
+    if (!done || code < 303 || code > 305) begin $display("FAIL step code %0d done %b", code, done); failures++; end
+    if (decisions < 32) begin $display("FAIL only %0d decisions for 32 codes", decisions); failures++; end
+
+    // SATURATION
+    convert(600.0, 60000, code);
+    if (code != 543 || !done) begin $display("FAIL top saturation code %0d", code); failures++; end
+    convert(-50.0, 60000, code);
+    if (code != 0 || !done) begin $display("FAIL bottom saturation code %0d", code); failures++; end
+
+    // SCAN FALLS BEFORE THE END
+    convert(300.0, 500, code);
+    if (!overrun || done) begin $display("FAIL aborted conversion: done %b overrun %b", done, overrun); failures++; end
+    if (!reset || pull || run) begin $display("FAIL not idle after abort"); failures++; end
+
+    // NEXT SCAN CLEARS OVERRUN
+    convert(300.0, 20000, code);
+    if (overrun || !done || code < 299 || code > 301) begin $display("FAIL recovery code %0d", code); failures++; end
+
+    $display("tracker failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
