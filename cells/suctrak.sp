@@ -1,0 +1,98 @@
+.subckt suctrak pad1 pad2 scan rst_n coarse_3 coarse_2 coarse_1 coarse_0 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0 done overrun vref vdd vss
+
+* ANALOG BLOCKS
+xfront pad1 pad2 reset pull vref vdd vss pad_frontend
+xcoarse pad1 pad2 c1_3 c1_2 c1_1 c1_0 c2_3 c2_2 c2_1 c2_0 cdac_coarse
+xfine pad1 pad2 f1_5 f1_4 f1_3 f1_2 f1_1 f1_0 f2_5 f2_4 f2_3 f2_2 f2_1 f2_0 vss cdac_fine
+xdriver code_9 code_8 code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0 pull
++ c1_3 c1_2 c1_1 c1_0 c2_3 c2_2 c2_1 c2_0 f1_5 f1_4 f1_3 f1_2 f1_1 f1_0 f2_5 f2_4 f2_3 f2_2 f2_1 f2_0
++ vref vdd vss cdac_driver
+xcomp pad1 pad2 clk outp outn vdd vss comparator
+xsettle req sampled run vdd vss delay_settle
+xshort step tick run vdd vss delay_short
+
+* LOGIC INPUTS
+* Every input of the logic is taken from a kit cell, so the analog nets see a real gate load.
+xbscan scan_b scan vdd vss sg13g2_buf_1
+xbrst rst_n_b rst_n vdd vss sg13g2_buf_1
+xbcmpp outp_b outp vdd vss sg13g2_buf_1
+xbcmpn outn_b outn vdd vss sg13g2_buf_1
+xbtick tick_b tick vdd vss sg13g2_buf_1
+xbsamp sampled_b sampled vdd vss sg13g2_buf_1
+xbclk clk sampled vdd vss sg13g2_buf_2
+aadc [rst_n_b scan_b outp_b outn_b tick_b sampled_b] [d_rst_n d_scan d_outp d_outn d_tick d_sampled] to_logic
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+
+* LOGIC
+* Bit order follows the RTL vectors, most significant bit first.
+alogic [d_rst_n d_scan d_outp d_outn d_tick d_sampled]
++ [d_reset d_pull d_run d_req d_step d_c3 d_c2 d_c1 d_c0 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0
++ d_p3 d_p2 d_p1 d_p0 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 d_done d_overrun] logic
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/suctrak_logic.vvp"] delay=10p
+
+* LOGIC OUTPUTS
+* The logic hands out the analog-bound bits inverted, and a kit inverter restores each one. The
+* code, done and overrun pins go to the controller straight from the bridge.
+adac [d_reset d_pull d_run d_req d_step d_c3 d_c2 d_c1 d_c0 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0
++ d_p3 d_p2 d_p1 d_p0 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 d_done d_overrun]
++ [l_reset l_pull l_run l_req l_step l_c3 l_c2 l_c1 l_c0 l_f5 l_f4 l_f3 l_f2 l_f1 l_f0
++ coarse_3 coarse_2 coarse_1 coarse_0 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0 done overrun] from_logic
+.model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
+xireset reset l_reset vdd vss sg13g2_inv_1
+xipull pull l_pull vdd vss sg13g2_inv_2
+xirun run l_run vdd vss sg13g2_inv_1
+xireq req l_req vdd vss sg13g2_inv_1
+xistep step l_step vdd vss sg13g2_inv_1
+xic3 code_9 l_c3 vdd vss sg13g2_inv_1
+xic2 code_8 l_c2 vdd vss sg13g2_inv_1
+xic1 code_7 l_c1 vdd vss sg13g2_inv_1
+xic0 code_6 l_c0 vdd vss sg13g2_inv_1
+xif5 code_5 l_f5 vdd vss sg13g2_inv_1
+xif4 code_4 l_f4 vdd vss sg13g2_inv_1
+xif3 code_3 l_f3 vdd vss sg13g2_inv_1
+xif2 code_2 l_f2 vdd vss sg13g2_inv_1
+xif1 code_1 l_f1 vdd vss sg13g2_inv_1
+xif0 code_0 l_f0 vdd vss sg13g2_inv_1
+* WIRE LOADS
+XCWc13 c1_3 vss cparasitic c=20f
+XCWc12 c1_2 vss cparasitic c=12f
+XCWc11 c1_1 vss cparasitic c=8f
+XCWc10 c1_0 vss cparasitic c=6f
+XCWc23 c2_3 vss cparasitic c=20f
+XCWc22 c2_2 vss cparasitic c=12f
+XCWc21 c2_1 vss cparasitic c=8f
+XCWc20 c2_0 vss cparasitic c=6f
+XCWf15 f1_5 vss cparasitic c=6f
+XCWf14 f1_4 vss cparasitic c=5f
+XCWf13 f1_3 vss cparasitic c=5f
+XCWf12 f1_2 vss cparasitic c=5f
+XCWf11 f1_1 vss cparasitic c=5f
+XCWf10 f1_0 vss cparasitic c=5f
+XCWf25 f2_5 vss cparasitic c=6f
+XCWf24 f2_4 vss cparasitic c=5f
+XCWf23 f2_3 vss cparasitic c=5f
+XCWf22 f2_2 vss cparasitic c=5f
+XCWf21 f2_1 vss cparasitic c=5f
+XCWf20 f2_0 vss cparasitic c=5f
+XCWreset reset vss cparasitic c=10f
+XCWpull pull vss cparasitic c=40f
+XCWrun run vss cparasitic c=10f
+XCWreq req vss cparasitic c=5f
+XCWstep step vss cparasitic c=5f
+XCWclk clk vss cparasitic c=10f
+XCWoutp outp vss cparasitic c=5f
+XCWoutn outn vss cparasitic c=5f
+XCWtick tick vss cparasitic c=5f
+XCWsamp sampled vss cparasitic c=5f
+XCWcd9 code_9 vss cparasitic c=8f
+XCWcd8 code_8 vss cparasitic c=8f
+XCWcd7 code_7 vss cparasitic c=8f
+XCWcd6 code_6 vss cparasitic c=8f
+XCWcd5 code_5 vss cparasitic c=8f
+XCWcd4 code_4 vss cparasitic c=8f
+XCWcd3 code_3 vss cparasitic c=8f
+XCWcd2 code_2 vss cparasitic c=8f
+XCWcd1 code_1 vss cparasitic c=8f
+XCWcd0 code_0 vss cparasitic c=8f
+
+.ends suctrak
