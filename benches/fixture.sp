@@ -1,0 +1,44 @@
+* SUPPLIES
+Vsupply vdd_source 0 {vdd}
+Rsupply vdd_source vdd 10
+Vreference vref_source 0 {vref}
+Rreference vref_source vref 10
+
+* CONTROL INPUTS
+Rscan scan_source scan 1k
+Rrst rst_source rst_n 1k
+
+* PADS
+Rpad1 pad1 s1 1k
+Rpad2 pad2 s2 1k
+.model sensor_switch sw vt=0.5 vh=0.1 ron=1 roff=1e13
+
+* FINGER NOISE
+* Seeded random steps every 500 ns, smoothed by 100 ns, ride on the common-mode node finger_cm. They start
+* 37 ns late, because a step that coincides with a corner of another source stops the solver.
+Vfinger1 finger1_raw finger_cm dc 0 trrandom(2 500n 37n 5m 0)
+Vfinger2 finger2_raw finger_cm dc 0 trrandom(2 500n 37n 5m 0)
+Rfinger1 finger1_raw finger1 10k
+Rfinger2 finger2_raw finger2 10k
+Csmooth1 finger1 0 10p
+Csmooth2 finger2 0 10p
+Cfinger1 finger1 s1 0.5p
+Cfinger2 finger2 s2 0.5p
+
+* CONVERTER
+xdut pad1 pad2 scan rst_n coarse_3 coarse_2 coarse_1 coarse_0 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0 done overrun
++ vref vdd 0 suctrak
+Cload_coarse_3 coarse_3 0 20f
+Cload_coarse_2 coarse_2 0 20f
+Cload_coarse_1 coarse_1 0 20f
+Cload_coarse_0 coarse_0 0 20f
+Cload_fine_5 fine_5 0 20f
+Cload_fine_4 fine_4 0 20f
+Cload_fine_3 fine_3 0 20f
+Cload_fine_2 fine_2 0 20f
+Cload_fine_1 fine_1 0 20f
+Cload_fine_0 fine_0 0 20f
+Cload_done done 0 20f
+Cload_overrun overrun 0 20f
+.include ../cells/suctrak.sp
+.include capacitance_meters.sp

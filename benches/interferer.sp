@@ -1,0 +1,50 @@
+Suctrak under a 50 kHz common-mode interferer
+* Written by scripts/make_benches.py from its scan schedule; change the script, not this deck.
+
+.param vdd=1.2 vref=1.0
+
+* CONTROL
+Vscan scan_source 0 pwl(0 0 1.0000u 0 1.0010u {vdd} 21.0000u {vdd} 21.0010u 0 24.0000u 0 24.0010u {vdd} 44.0000u {vdd} 44.0010u 0 47.0000u 0 47.0010u {vdd} 67.0000u {vdd} 67.0010u 0 70.0000u 0 70.0010u {vdd} 90.0000u {vdd} 90.0010u 0 93.0000u 0 93.0010u {vdd} 113.0000u {vdd} 113.0010u 0 116.0000u 0 116.0010u {vdd} 136.0000u {vdd} 136.0010u 0 139.0000u 0 139.0010u {vdd} 159.0000u {vdd} 159.0010u 0)
+Vrst rst_source 0 pwl(0 {vdd} 100n {vdd} 101n 0 300n 0 301n {vdd})
+
+* SENSORS
+* Each sensor is 5 pF plus capacitors that ideal switches connect while the pads are grounded.
+Cbase1 s1 0 5p
+Cbase2 s2 0 5p
+Sp1l0 s1 np1l0 gp1l0 0 sensor_switch
+Cp1l0 np1l0 0 4.2p
+Vp1l0 gp1l0 0 dc 1
+Sp2l0 s2 np2l0 gp2l0 0 sensor_switch
+Cp2l0 np2l0 0 4.384p
+Vp2l0 gp2l0 0 dc 1
+
+* INTERFERER
+* 200 mV peak to peak at 50 kHz on both fingers, from the start of scan 4 on, so that the scans land at spread phases.
+Binterferer finger_cm 0 V = (time > 6.85e-05) * 0.1 * sin(2 * pi * 50k * (time - 6.85e-05))
+
+.include fixture.sp
+
+.control
+tran 10n 161.0000u 0 100n
+meas tran pad1_min min v(pad1)
+meas tran pad2_min min v(pad2)
+let pad_min_mv = min(pad1_min, pad2_min) * 1000
+print pad_min_mv
+let plates = v(xdut.c1_3) + v(xdut.c1_2) + v(xdut.c1_1) + v(xdut.c1_0) + v(xdut.c2_3) + v(xdut.c2_2) + v(xdut.c2_1) + v(xdut.c2_0) + v(xdut.f1_5) + v(xdut.f1_4) + v(xdut.f1_3) + v(xdut.f1_2) + v(xdut.f1_1) + v(xdut.f1_0) + v(xdut.f2_5) + v(xdut.f2_4) + v(xdut.f2_3) + v(xdut.f2_2) + v(xdut.f2_1) + v(xdut.f2_0) + v(xdut.xfront.zbot1) + v(xdut.xfront.zbot2)
+linearize scan done overrun coarse_3 coarse_2 coarse_1 coarse_0 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0 xdut.reset xdut.pull plates
+set wr_singlescale
+set wr_vecnames
+wrdata conversions.dat scan done overrun coarse_3 coarse_2 coarse_1 coarse_0 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0 xdut.reset xdut.pull plates
+
+* The meters run after the transient, because the co-simulated logic starts only once a run.
+ac lin 1 100k 100k
+let meter_cz_ff = abs(i(vmeter_cz1)) / (2 * pi * 100k) * 1e15
+let meter_pad_ff = abs(i(vmeter_pad1)) / (2 * pi * 100k) * 1e15
+let meter_comparator_ff = abs(i(vmeter_comp)) / (2 * pi * 100k) * 1e15
+let meter_fine_ff = abs(i(vmeter_fine_top1)) / (2 * pi * 100k) * 1e15
+let meter_unit_ff = abs(i(vmeter_fine_f10)) / (2 * pi * 100k) * 1e15
+let meter_coarse_ff = abs(i(vmeter_coarse_top1)) / (2 * pi * 100k) * 1e15
+print meter_cz_ff meter_pad_ff meter_comparator_ff meter_fine_ff meter_unit_ff meter_coarse_ff
+.endc
+
+.end

@@ -1,0 +1,69 @@
+#!/usr/bin/env python3
+"""Plots a converter run: the code against time, with each conversion's balance code."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import conversion_report
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", help="run folder with conversions.dat and run.log")
+    parser.add_argument("--deck", default="benches/track.sp")
+    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--title", default="Tracking sequence")
+    parser.add_argument("--out", required=True, help="PNG file to write")
+    args = parser.parse_args(argv)
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plot
+    except ImportError:
+        print("plot_track: matplotlib is not installed (python3 -m pip install matplotlib)", file=sys.stderr)
+        return 1
+    try:
+        folder = Path(args.folder)
+        table = conversion_report.read_table(folder / "conversions.dat")
+        meters = conversion_report.read_meters((folder / "run.log").read_text(errors="replace"))
+        sensors = conversion_report.read_sensors(args.deck)
+    except conversion_report.BenchError as problem:
+        print(f"plot_track: {problem}", file=sys.stderr)
+        return 1
+
+    half = args.vdd / 2
+    times = [time * 1e6 for time in table["time"]]
+    codes = []
+    for index in range(len(times)):
+        bits = [table[name][index] > half for name in conversion_report.CODE_BITS]
+        coarse = sum(bit << (3 - k) for k, bit in enumerate(bits[:4]))
+        fine = sum(bit << (5 - k) for k, bit in enumerate(bits[4:]))
+        codes.append(32 * coarse + fine)
+    records = conversion_report.conversions(table, args.vdd)
+
+    figure, (upper, lower) = plot.subplots(2, 1, figsize=(7.5, 4.8), sharex=True, height_ratios=[3, 1])
+    upper.plot(times, codes, color="tab:blue", linewidth=0.8, label="code")
+    for record in records:
+        balance = conversion_report.balance_code(*sensors((record["start"] + record["stop"]) / 2), meters)
+        upper.hlines(balance, record["start"] * 1e6, record["stop"] * 1e6, color="tab:orange", linewidth=1.2,
+                     label="balance code" if record["scan"] == 1 else None)
+        if record["end"] is not None:
+            upper.plot(record["end"] * 1e6, record["code"], "o", color="tab:red" if record["how"] != "done" else "black",
+                       markersize=3)
+    upper.set_ylabel("code n = 32 coarse + fine")
+    upper.legend(loc="upper right", fontsize=8)
+    upper.grid(alpha=0.3)
+    lower.plot(times, [value / args.vdd for value in table["scan"]], color="gray", linewidth=0.8, label="scan")
+    lower.plot(times, [value / args.vdd for value in table["xdut.pull"]], color="tab:green", linewidth=0.8, label="pull")
+    lower.set_xlabel("time (us)")
+    lower.set_yticks([0, 1])
+    lower.legend(loc="upper right", fontsize=8)
+    figure.suptitle(args.title, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(args.out, dpi=110)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,212 @@
+import io
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import conversion_report  # noqa: E402
+
+VDD = 1.2
+METERS = {"meter_cz_ff": 9200.0, "meter_pad_ff": 9300.0, "meter_comparator_ff": 20.0,
+          "meter_fine_ff": 650.0, "meter_unit_ff": 10.3, "meter_coarse_ff": 4953.0}
+
+
+def bits_of(code):
+    coarse, fine = divmod(code, 32)
+    levels = [(coarse >> (3 - k)) & 1 for k in range(4)] + [(fine >> (5 - k)) & 1 for k in range(6)]
+    return [VDD * level for level in levels]
+
+
+def waveform(scans):
+    """A 10 ns table: each scan is (start_us, length_us, end_us, how, code); how is done or overrun."""
+    step, stop = 10e-9, max(start + length for start, length, *_ in scans) + 3e-6
+    table = {name: [] for name in ["time", *conversion_report.WAVES]}
+    time = 0.0
+    while time < stop:
+        scan = any(start <= time < start + length for start, length, *_ in scans)
+        done = overrun = 0.0
+        code = 272
+        for start, length, end, how, value in scans:
+            if time >= end:
+                code = value
+                done = VDD if how == "done" and time < start + length + 2e-6 else 0.0
+                overrun = VDD if how == "overrun" and time < start + length + 2e-6 else 0.0
+        open_reset = any(start + 0.01e-6 <= time < end for start, _, end, _, _ in scans)
+        table["time"].append(time)
+        table["scan"].append(VDD if scan else 0.0)
+        table["done"].append(done)
+        table["overrun"].append(overrun)
+        for name, level in zip(conversion_report.CODE_BITS, bits_of(code)):
+            table[name].append(level)
+        table["xdut.reset"].append(0.0 if open_reset else VDD)
+        table["xdut.pull"].append(VDD if open_reset else 0.0)
+        table["plates"].append(0.0)
+        time += step
+    return table
+
+
+def constant(cs1, cs2):
+    return lambda time: (cs1, cs2)
+
+
+# CHARGE BALANCE
+
+def test_equal_sensors_balance_at_mid_scale():
+    assert conversion_report.balance_code(9.7e-12, 9.7e-12, METERS) == pytest.approx(271.5, abs=1e-9)
+
+
+def test_balance_follows_the_linear_form_and_its_sign():
+    cs1, cs2 = 9.7e-12 + 0.675e-12, 9.7e-12 - 0.675e-12
+    cz, cdac = 9.2e-12, 5.603e-12
+    parasitic = (9300.0 - 9200.0 + 20.0) * 1e-15
+    total = 9.7e-12 + cz + cdac + parasitic
+    unit = cdac / 543
+    expected = 271.5 + (cs1 - cs2) * (cz + cdac / 2) / (2 * unit * total)
+    assert conversion_report.balance_code(cs1, cs2, METERS) == pytest.approx(expected, rel=1e-12)
+    assert conversion_report.balance_code(cs2, cs1, METERS) == pytest.approx(543 - expected, rel=1e-12)
+    assert expected - 271.5 == pytest.approx(32.0, abs=1.5)
+
+
+# WAVEFORMS
+
+def test_conversions_read_end_and_code():
+    table = waveform([(1e-6, 20e-6, 2e-6, "done", 300), (24e-6, 20e-6, 44.2e-6, "overrun", 310)])
+    records = conversion_report.conversions(table, VDD)
+    assert [record["how"] for record in records] == ["done", "overrun"]
+    assert [record["code"] for record in records] == [300, 310]
+    assert records[0]["end"] == pytest.approx(2e-6, abs=20e-9)
+
+
+def test_crossings_in_both_directions():
+    times = [0.0, 1.0, 2.0, 3.0]
+    values = [0.0, 1.0, 0.0, 1.0]
+    assert conversion_report.crossings(times, values, 0.5, True) == [0.5, 2.5]
+    assert conversion_report.crossings(times, values, 0.5, False) == [1.5]
+
+
+# REPORT
+
+def figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_report_counts_a_far_code_and_an_overrun():
+    table = waveform([(1e-6, 20e-6, 2e-6, "done", 272), (24e-6, 20e-6, 25e-6, "done", 280),
+                      (47e-6, 20e-6, 67.2e-6, "overrun", 272)])
+    out = io.StringIO()
+    with pytest.raises(conversion_report.BenchError, match="one coarse LSB"):
+        conversion_report.report_track(table, METERS, constant(9.7e-12, 9.7e-12), VDD, 1.0, out)
+    found = figures(out.getvalue())
+    assert found["mistracks"] == 2
+    assert found["code_error_max_lsb"] == pytest.approx(8.5, abs=1e-6)
+
+
+def test_coarse_time_takes_the_slower_step_in_either_order():
+    for first, second in ((3e-6, 5e-6), (5e-6, 3e-6)):
+        table = waveform([(1e-6, 20e-6, 2e-6, "done", 272), (24e-6, 20e-6, 24e-6 + first, "done", 304),
+                          (47e-6, 20e-6, 47e-6 + second, "done", 272)])
+        step = 0.675e-12
+
+        def sensors(time):
+            return (9.7e-12 + step, 9.7e-12 - step) if 23e-6 < time < 46e-6 else (9.7e-12, 9.7e-12)
+
+        out = io.StringIO()
+        conversion_report.report_track(table, METERS, sensors, VDD, 1.0, out)
+        found = figures(out.getvalue())
+        assert found["coarse_time_us"] == pytest.approx(5.0, abs=0.02)
+        assert found["mistracks"] == 0
+
+
+def test_plates_high_at_open_is_counted():
+    table = waveform([(1e-6, 20e-6, 2e-6, "done", 272)])
+    table["plates"] = [0.5 for _ in table["time"]]
+    out = io.StringIO()
+    with pytest.raises(conversion_report.BenchError):
+        conversion_report.report_track(table, METERS, constant(9.7e-12, 9.7e-12), VDD, 1.0, out)
+    assert figures(out.getvalue())["plates_high_at_open"] == 1
+
+
+# BAD INPUT
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "track.dat"
+    path.write_text("time scan\n0 0\n1e-9 abc\n")
+    with pytest.raises(conversion_report.BenchError, match="not a number"):
+        conversion_report.read_table(path, ["scan"])
+
+
+def test_short_row_and_missing_column_fail(tmp_path):
+    path = tmp_path / "track.dat"
+    path.write_text("time scan\n0 0\n1e-9\n")
+    with pytest.raises(conversion_report.BenchError, match="values for"):
+        conversion_report.read_table(path, ["scan"])
+    path.write_text("time scan\n0 0\n1e-9 1\n")
+    with pytest.raises(conversion_report.BenchError, match="lacks"):
+        conversion_report.read_table(path, ["scan", "done"])
+
+
+def test_missing_file_and_meters_fail(tmp_path):
+    with pytest.raises(conversion_report.BenchError, match="missing"):
+        conversion_report.read_table(tmp_path / "none.dat")
+    with pytest.raises(conversion_report.BenchError, match="lacks the meters"):
+        conversion_report.read_meters("meter_cz_ff = 9.2e+03\n")
+
+
+def test_sensors_follow_the_switches(tmp_path):
+    deck = tmp_path / "track.sp"
+    deck.write_text("Track\nCbase1 s1 0 5p\nCbase2 s2 0 5p\nCfinger1 finger1 s1 0.5p\nCfinger2 finger2 s2 0.5p\n"
+                    "Sa1 s1 na1 ga1 0 sensor_switch\nCa1 na1 0 4.2p\nVa1 ga1 0 pwl(0 0 10u 0 10.01u 1)\n")
+    sensors = conversion_report.read_sensors(deck)
+    assert sensors(5e-6) == pytest.approx((5.5e-12, 5.5e-12))
+    assert sensors(20e-6) == pytest.approx((9.7e-12, 5.5e-12))
+
+
+def test_main_without_supply_fails(tmp_path, capsys):
+    assert conversion_report.main(["--dir", str(tmp_path), "track", "--vdd", "nan", "--vref", "1.0"]) == 1
+    assert "vdd and vref are unknown" in capsys.readouterr().err
+
+
+def test_step_error_against_its_lsb():
+    step = 1.5e-12
+    size = conversion_report.lsb(9.7e-12 + step, 9.7e-12 - step, METERS)
+    moved = round(2 * step / size)
+    table = waveform([(1e-6, 20e-6, 2e-6, "done", 272), (24e-6, 20e-6, 34e-6, "done", 272 + moved)])
+
+    def sensors(time):
+        return (9.7e-12 + step, 9.7e-12 - step) if time > 23e-6 else (9.7e-12, 9.7e-12)
+
+    out = io.StringIO()
+    conversion_report.report_step(table, METERS, sensors, VDD, 1.0, out)
+    found = figures(out.getvalue())
+    assert found["step_pf"] == pytest.approx(3.0, abs=1e-6)
+    assert found["code_error_lsb"] == pytest.approx(moved - 2 * step / size, abs=1e-3)
+    assert 60 < moved < 80
+    assert found["lsb_ff"] == pytest.approx(size * 1e15, rel=1e-6)
+
+
+def test_step_with_swapped_sign_is_far_off():
+    step = 1.5e-12
+    table = waveform([(1e-6, 20e-6, 2e-6, "done", 272), (24e-6, 20e-6, 34e-6, "done", 272 - 71)])
+
+    def sensors(time):
+        return (9.7e-12 + step, 9.7e-12 - step) if time > 23e-6 else (9.7e-12, 9.7e-12)
+
+    out = io.StringIO()
+    conversion_report.report_step(table, METERS, sensors, VDD, 1.0, out)
+    assert figures(out.getvalue())["code_error_lsb"] < -100
+
+
+def test_interferer_shift_from_the_quiet_codes():
+    scans = [(1e-6 + 23e-6 * k, 20e-6, 2e-6 + 23e-6 * k, "done", code) for k, code in enumerate([272, 268, 269, 268, 271, 269])]
+    out = io.StringIO()
+    conversion_report.report_interferer(waveform(scans), METERS, constant(9.7e-12, 9.884e-12), VDD, 1.0, 3, out)
+    found = figures(out.getvalue())
+    assert found["quiet_code"] == pytest.approx(268.5)
+    assert found["code_shift_lsb"] == pytest.approx(2.5)
+
+
+def test_aborted_run_fails(tmp_path, capsys):
+    (tmp_path / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-06\ntran simulation(s) aborted\n")
+    assert conversion_report.main(["track", "--dir", str(tmp_path), "--vdd", "1.2", "--vref", "1.0"]) == 1
+    assert "did not run to its end" in capsys.readouterr().err
