@@ -23,12 +23,13 @@ Vquiet finger_cm 0 0
 .include fixture.sp
 
 .control
+save i(vsupply) i(vreference) done v(vdd_source) v(vref_source)
 tran 10n 74.0000u 0 100n
 meas tran charge_vdd integ i(vsupply) from=23.5000u to=46.5000u
 meas tran charge_vref integ i(vreference) from=23.5000u to=46.5000u
 meas tran idle_vdd avg i(vsupply) from=54.0000u to=73.0000u
 meas tran idle_vref avg i(vreference) from=54.0000u to=73.0000u
-meas tran conversion2_done when v(done)=0.5 rise=2
+meas tran conversion2_done when v(done)=0.5 rise=1 from=24.0000u
 let conversion2_us = (conversion2_done - 2.4e-05) * 1e6
 let window = 2.3e-05
 let vdd_volts = mean(v(vdd_source))

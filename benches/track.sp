@@ -15,22 +15,22 @@ Sp1l0 s1 np1l0 gp1l0 0 sensor_switch
 Cp1l0 np1l0 0 4.2p
 Vp1l0 gp1l0 0 pwl(0.0000u 1 45.5000u 1 45.5100u 0 68.5000u 0 68.5100u 1)
 Sp1l1 s1 np1l1 gp1l1 0 sensor_switch
-Cp1l1 np1l1 0 1.23p
+Cp1l1 np1l1 0 0.571p
 Vp1l1 gp1l1 0 pwl(0.0000u 0 22.5000u 0 22.5100u 1 45.5000u 1 45.5100u 0 68.5000u 0 68.5100u 1)
 Sp1l2 s1 np1l2 gp1l2 0 sensor_switch
-Cp1l2 np1l2 0 0.675p
+Cp1l2 np1l2 0 0.677p
 Vp1l2 gp1l2 0 pwl(0.0000u 0 22.5000u 0 22.5100u 1 45.5000u 1 45.5100u 0 137.5000u 0 137.5100u 1 160.5000u 1 160.5100u 0)
 Sp1l3 s1 np1l3 gp1l3 0 sensor_switch
-Cp1l3 np1l3 0 3.495p
+Cp1l3 np1l3 0 4.152p
 Vp1l3 gp1l3 0 pwl(0.0000u 0 22.5000u 0 22.5100u 1 45.5000u 1 45.5100u 0)
 Sp2l0 s2 np2l0 gp2l0 0 sensor_switch
-Cp2l0 np2l0 0 2.295p
+Cp2l0 np2l0 0 2.952p
 Vp2l0 gp2l0 0 pwl(0.0000u 1 45.5000u 1 45.5100u 0 68.5000u 0 68.5100u 1)
 Sp2l1 s2 np2l1 gp2l1 0 sensor_switch
-Cp2l1 np2l1 0 0.675p
+Cp2l1 np2l1 0 0.677p
 Vp2l1 gp2l1 0 pwl(0.0000u 1 45.5000u 1 45.5100u 0 68.5000u 0 68.5100u 1 137.5000u 1 137.5100u 0 160.5000u 0 160.5100u 1)
 Sp2l2 s2 np2l2 gp2l2 0 sensor_switch
-Cp2l2 np2l2 0 1.23p
+Cp2l2 np2l2 0 0.571p
 Vp2l2 gp2l2 0 pwl(0.0000u 1 45.5000u 1 45.5100u 0)
 Sp2l3 s2 np2l3 gp2l3 0 sensor_switch
 Cp2l3 np2l3 0 5.4p
@@ -41,9 +41,11 @@ Vquiet finger_cm 0 0
 .include fixture.sp
 
 .control
+save scan done overrun coarse_3 coarse_2 coarse_1 coarse_0 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0 pad1 pad2 xdut.reset xdut.pull xdut.c1_3 xdut.c1_2 xdut.c1_1 xdut.c1_0 xdut.c2_3 xdut.c2_2 xdut.c2_1 xdut.c2_0 xdut.f1_5 xdut.f1_4 xdut.f1_3 xdut.f1_2 xdut.f1_1 xdut.f1_0 xdut.f2_5 xdut.f2_4 xdut.f2_3 xdut.f2_2 xdut.f2_1 xdut.f2_0 xdut.xfront.zbot1 xdut.xfront.zbot2 i(vmeter_cz1) i(vmeter_pad1) i(vmeter_comp) i(vmeter_fine_top1) i(vmeter_fine_f10) i(vmeter_coarse_top1)
 tran 10n 184.0000u 0 100n
-meas tran pad1_min min v(pad1)
-meas tran pad2_min min v(pad2)
+* The lowest pad voltage is taken after reset, because the logic is unknown at power-up.
+meas tran pad1_min min v(pad1) from=0.5u
+meas tran pad2_min min v(pad2) from=0.5u
 let pad_min_mv = min(pad1_min, pad2_min) * 1000
 print pad_min_mv
 let plates = v(xdut.c1_3) + v(xdut.c1_2) + v(xdut.c1_1) + v(xdut.c1_0) + v(xdut.c2_3) + v(xdut.c2_2) + v(xdut.c2_1) + v(xdut.c2_0) + v(xdut.f1_5) + v(xdut.f1_4) + v(xdut.f1_3) + v(xdut.f1_2) + v(xdut.f1_1) + v(xdut.f1_0) + v(xdut.f2_5) + v(xdut.f2_4) + v(xdut.f2_3) + v(xdut.f2_2) + v(xdut.f2_1) + v(xdut.f2_0) + v(xdut.xfront.zbot1) + v(xdut.xfront.zbot2)
@@ -52,14 +54,25 @@ set wr_singlescale
 set wr_vecnames
 wrdata conversions.dat scan done overrun coarse_3 coarse_2 coarse_1 coarse_0 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0 xdut.reset xdut.pull plates
 
-* The meters run after the transient, because the co-simulated logic starts only once a run.
-ac lin 1 100k 100k
-let meter_cz_ff = abs(i(vmeter_cz1)) / (2 * pi * 100k) * 1e15
-let meter_pad_ff = abs(i(vmeter_pad1)) / (2 * pi * 100k) * 1e15
-let meter_comparator_ff = abs(i(vmeter_comp)) / (2 * pi * 100k) * 1e15
-let meter_fine_ff = abs(i(vmeter_fine_top1)) / (2 * pi * 100k) * 1e15
-let meter_unit_ff = abs(i(vmeter_fine_f10)) / (2 * pi * 100k) * 1e15
-let meter_coarse_ff = abs(i(vmeter_coarse_top1)) / (2 * pi * 100k) * 1e15
+* METERS
+meas tran meter_cz_base integ i(vmeter_cz1) from=100n to=200n
+meas tran meter_cz_step integ i(vmeter_cz1) from=200n to=300n
+let meter_cz_ff = abs(meter_cz_step - meter_cz_base) / 0.05 * 1e15
+meas tran meter_pad_base integ i(vmeter_pad1) from=100n to=200n
+meas tran meter_pad_step integ i(vmeter_pad1) from=200n to=300n
+let meter_pad_ff = abs(meter_pad_step - meter_pad_base) / 0.05 * 1e15
+meas tran meter_comparator_base integ i(vmeter_comp) from=100n to=200n
+meas tran meter_comparator_step integ i(vmeter_comp) from=200n to=300n
+let meter_comparator_ff = abs(meter_comparator_step - meter_comparator_base) / 0.05 * 1e15
+meas tran meter_fine_base integ i(vmeter_fine_top1) from=100n to=200n
+meas tran meter_fine_step integ i(vmeter_fine_top1) from=200n to=300n
+let meter_fine_ff = abs(meter_fine_step - meter_fine_base) / 0.05 * 1e15
+meas tran meter_unit_base integ i(vmeter_fine_f10) from=100n to=200n
+meas tran meter_unit_step integ i(vmeter_fine_f10) from=200n to=300n
+let meter_unit_ff = abs(meter_unit_step - meter_unit_base) / 0.05 * 1e15
+meas tran meter_coarse_base integ i(vmeter_coarse_top1) from=100n to=200n
+meas tran meter_coarse_step integ i(vmeter_coarse_top1) from=200n to=300n
+let meter_coarse_ff = abs(meter_coarse_step - meter_coarse_base) / 0.05 * 1e15
 print meter_cz_ff meter_pad_ff meter_comparator_ff meter_fine_ff meter_unit_ff meter_coarse_ff
 .endc
 

@@ -21,14 +21,16 @@ xbtick tick_b tick vdd vss sg13g2_buf_1
 xbsamp sampled_b sampled vdd vss sg13g2_buf_1
 xbclk clk sampled vdd vss sg13g2_buf_2
 aadc [rst_n_b scan_b outp_b outn_b tick_b sampled_b] [d_rst_n d_scan d_outp d_outn d_tick d_sampled] to_logic
-.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 
 * LOGIC
-* Bit order follows the RTL vectors, most significant bit first.
+* Bit order follows the RTL vectors, most significant bit first. The outputs change 1 ns after
+* the inputs, about a routed gate's delay. With 10 ps the solver could back up past an event
+* that Icarus had already taken, and some runs stopped with a timestep too small.
 alogic [d_rst_n d_scan d_outp d_outn d_tick d_sampled]
 + [d_reset d_pull d_run d_req d_step d_c3 d_c2 d_c1 d_c0 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0
 + d_p3 d_p2 d_p1 d_p0 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 d_done d_overrun] logic
-.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/suctrak_logic.vvp"] delay=10p
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/suctrak_logic.vvp"] delay=1n
 
 * LOGIC OUTPUTS
 * The logic hands out the analog-bound bits inverted, and a kit inverter restores each one. The
@@ -37,7 +39,7 @@ adac [d_reset d_pull d_run d_req d_step d_c3 d_c2 d_c1 d_c0 d_f5 d_f4 d_f3 d_f2 
 + d_p3 d_p2 d_p1 d_p0 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 d_done d_overrun]
 + [l_reset l_pull l_run l_req l_step l_c3 l_c2 l_c1 l_c0 l_f5 l_f4 l_f3 l_f2 l_f1 l_f0
 + coarse_3 coarse_2 coarse_1 coarse_0 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0 done overrun] from_logic
-.model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
+.model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 xireset reset l_reset vdd vss sg13g2_inv_1
 xipull pull l_pull vdd vss sg13g2_inv_2
 xirun run l_run vdd vss sg13g2_inv_1

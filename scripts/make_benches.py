@@ -13,10 +13,11 @@ BASE = 5e-12
 
 # SCHEDULES
 # Sensor capacitance of each pad, one pair a scan, in pF. The finger's 0.5 pF comes on top.
-# The track sequence visits the common-mode ends first, while the code sits near mid-scale, and then
-# holds a difference at coarse 10, where coarse bits 1 and 2 differ, steps one coarse LSB up and back.
-TRACK = [(9.2, 9.2), (14.6, 14.6), (5.0, 5.0), (10.43, 7.97), (10.43, 7.97), (10.43, 7.97),
-         (11.105, 7.295), (10.43, 7.97)]
+# The track sequence visits the common-mode ends first, while the code sits near mid-scale, then
+# holds a difference at coarse 9 over three scans and steps one coarse LSB up to coarse 10, where
+# coarse bits 1 and 2 differ, and back.
+TRACK = [(9.2, 9.2), (14.6, 14.6), (5.0, 5.0), (9.771, 8.629), (9.771, 8.629), (9.771, 8.629),
+         (10.448, 7.952), (9.771, 8.629)]
 STEP = [(9.2, 9.2), (10.7, 7.7)]
 INTERFERER = [(9.2, 9.384)] * 7
 INTERFERER_FROM_SCAN = 4
@@ -76,11 +77,25 @@ def sensor_lines(schedule):
     return lines
 
 
+METER_SOURCES = ["cz1", "pad1", "comp", "fine_top1", "fine_f10", "coarse_top1"]
+
+
+def save_line(power=False):
+    """Only what the measures read is kept, because a whole run of every node takes gigabytes."""
+    if power:
+        return "save i(vsupply) i(vreference) done v(vdd_source) v(vref_source)"
+    vectors = ["scan", "done", "overrun", *CODE_PINS.split(), "pad1", "pad2", "xdut.reset", "xdut.pull",
+               *(f"xdut.{plate}" for plate in PLATES), "xdut.xfront.zbot1", "xdut.xfront.zbot2",
+               *(f"i(vmeter_{source})" for source in METER_SOURCES)]
+    return "save " + " ".join(vectors)
+
+
 def waveform_lines():
     plates = " + ".join(f"v(xdut.{plate})" for plate in PLATES) + " + v(xdut.xfront.zbot1) + v(xdut.xfront.zbot2)"
     return [
-        "meas tran pad1_min min v(pad1)",
-        "meas tran pad2_min min v(pad2)",
+        "* The lowest pad voltage is taken after reset, because the logic is unknown at power-up.",
+        "meas tran pad1_min min v(pad1) from=0.5u",
+        "meas tran pad2_min min v(pad2) from=0.5u",
         "let pad_min_mv = min(pad1_min, pad2_min) * 1000",
         "print pad_min_mv",
         f"let plates = {plates}",
@@ -92,15 +107,13 @@ def waveform_lines():
 
 
 def meter_lines():
-    return [
-        "",
-        "* The meters run after the transient, because the co-simulated logic starts only once a run.",
-        "ac lin 1 100k 100k",
-        *(f"let meter_{name}_ff = abs(i(vmeter_{source})) / (2 * pi * 100k) * 1e15" for name, source in (
-            ("cz", "cz1"), ("pad", "pad1"), ("comparator", "comp"), ("fine", "fine_top1"), ("unit", "fine_f10"),
-            ("coarse", "coarse_top1"))),
-        "print meter_cz_ff meter_pad_ff meter_comparator_ff meter_fine_ff meter_unit_ff meter_coarse_ff",
-    ]
+    lines = ["", "* METERS"]
+    for name, source in zip(("cz", "pad", "comparator", "fine", "unit", "coarse"), METER_SOURCES):
+        lines += [f"meas tran meter_{name}_base integ i(vmeter_{source}) from=100n to=200n",
+                  f"meas tran meter_{name}_step integ i(vmeter_{source}) from=200n to=300n",
+                  f"let meter_{name}_ff = abs(meter_{name}_step - meter_{name}_base) / 0.05 * 1e15"]
+    lines.append("print meter_cz_ff meter_pad_ff meter_comparator_ff meter_fine_ff meter_unit_ff meter_coarse_ff")
+    return lines
 
 
 def deck(name, schedule):
@@ -123,12 +136,13 @@ def deck(name, schedule):
         window_start, window_stop = rises[1] - 0.5e-6, falls[1] + 2.5e-6
         sleep_start, sleep_stop = falls[1] + 10e-6, stop - 1e-6
         lines += [
+            save_line(power=True),
             f"tran 10n {microseconds(stop)} 0 100n",
             f"meas tran charge_vdd integ i(vsupply) from={microseconds(window_start)} to={microseconds(window_stop)}",
             f"meas tran charge_vref integ i(vreference) from={microseconds(window_start)} to={microseconds(window_stop)}",
             f"meas tran idle_vdd avg i(vsupply) from={microseconds(sleep_start)} to={microseconds(sleep_stop)}",
             f"meas tran idle_vref avg i(vreference) from={microseconds(sleep_start)} to={microseconds(sleep_stop)}",
-            "meas tran conversion2_done when v(done)=0.5 rise=2",
+            f"meas tran conversion2_done when v(done)=0.5 rise=1 from={microseconds(rises[1])}",
             "let conversion2_us = (conversion2_done - " + f"{rises[1]:.6g}" + ") * 1e6",
             f"let window = {window_stop - window_start:.6g}",
             "let vdd_volts = mean(v(vdd_source))",
@@ -143,7 +157,7 @@ def deck(name, schedule):
             ".endc", "", ".end"]
         return "\n".join(lines) + "\n"
     # The step ceiling is set, because ngspice would otherwise hold every step under the 10 ns print step.
-    lines += [f"tran 10n {microseconds(stop)} 0 100n", *waveform_lines(), *meter_lines(), ".endc", "", ".end"]
+    lines += [save_line(), f"tran 10n {microseconds(stop)} 0 100n", *waveform_lines(), *meter_lines(), ".endc", "", ".end"]
     return "\n".join(lines) + "\n"
 
 

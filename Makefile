@@ -1,0 +1,47 @@
+# Suctrak build and checks. Run from the project's root.
+
+PYTHON ?= python3
+CONFIG := signoff/suctrak.toml
+RTL := rtl/counter.sv rtl/tracker.sv rtl/suctrak_logic.sv
+
+.PHONY: all logic tables track test unit signoff clean tools deps
+
+all: logic
+
+tools:
+	@for tool in iverilog vvp ngspice signoff $(PYTHON); do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/ihp-sg13g2" || { echo "missing kit: set PDK_ROOT to the folder that holds ihp-sg13g2" >&2; exit 1; }
+
+# LOGIC FOR CO-SIMULATION
+logic: build/suctrak_logic.vvp
+
+build/suctrak_logic.vvp: $(RTL) | tools
+	mkdir -p build
+	iverilog -g2012 -o $@ $(RTL)
+
+# SIZING TABLES
+tables: | tools
+	$(PYTHON) sizing/gmid.py --out build
+	$(PYTHON) sizing/delay.py --out build
+	$(PYTHON) sizing/switch.py --out build
+
+# MAIN JOB: the tracking sequence at typical, with its codes
+track: logic
+	signoff sim $(CONFIG) track --corner tt
+	@cat build/signoff/suctrak.sim.track/spec/track/tt/post.log
+
+# TESTS
+deps:
+	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
+
+unit: logic deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: logic
+	signoff run $(CONFIG)
+
+test: unit signoff
+
+clean:
+	rm -rf build

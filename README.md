@@ -1,0 +1,109 @@
+# Suctrak
+
+Suctrak is a differential self-capacitance touch converter IP in IHP SG13G2 (1.2 V, sg13_lv devices).
+It scans a pair of touch pads, typically at 38 Hz, turns their capacitance difference into a 10-bit
+code and wakes a sleeping controller. Its main figure is the average power per pad pair.
+
+The converter tracks. Each conversion starts from the previous code and moves the CDAC one fine LSB
+per comparison, up when pad 1 sits below pad 2 and down otherwise, and stops after three sign
+changes of the comparator. A pad pair that has not changed therefore costs four comparisons. The
+technique follows "A 15-nW per Sensor Interference-Immune Readout IC for Capacitive Touch Sensors"
+(Hussaini et al., IEEE Journal of Solid-State Circuits, 2019, Section III.A).
+
+## Block diagram
+
+```
+             vref                                vdd
+              |                                   |
+   pad1 --+---+-------------------+        +------+------------------------------+
+          |   pad_frontend         |        |  logic (SystemVerilog, d_cosim)     |
+   pad2 --+-- reset switches, Cz   |        |  tracker: scan, reset, pull, done   |
+          |   and its driver       |<-reset-|  counter: coarse 4 b, fine 6 b      |
+          |                        |<-pull--|                                     |
+          +-- cdac_coarse  <-------+ c1,c2 -+- cdac_driver <-- code, pull         |
+          +-- cdac_fine    <-------+ f1,f2 -+                                     |
+          |                                 |                                     |
+          +-> comparator --outp/outn------->|  step --> delay_short --> tick ---->|
+                 ^                          |  req  --> delay_settle --> sampled ->|
+                 +---------- clk <-----------------------------+                   |
+                                            +-------------------------------------+
+   scan, rst_n -> logic;  coarse[3:0], fine[5:0], done, overrun <- logic
+```
+
+Every logic output reaches an analog block through a kit standard cell, and every analog output
+reaches the logic through a bridge with its threshold at vdd/2.
+
+| Block | File | Contents |
+|---|---|---|
+| `pad_frontend` | cells/pad_frontend.sp | reset switch a pad, Cz = 2 x 4.6 pF of cap_cmim a pad, Cz driver on the vref rail |
+| `cdac_coarse` | cells/cdac_coarse.sp | 2 x 15 units of 330 fF, bits of 1, 2, 4 and 8 units, one instance a unit |
+| `cdac_fine` | cells/cdac_fine.sp | 2 x 63 units of 10.3 fF, bits of 1 to 32 units, 54 shorted dummies |
+| `cdac_driver` | cells/cdac_driver.sp | 20 bottom-plate inverters on the vref rail, each gated by pull |
+| `comparator` | cells/comparator.sp | double-tail dynamic comparator with a PMOS input pair, outputs reset low |
+| `delay_settle` | cells/delay_settle.sp | current-starved delay for pad settling, fast reset edge, bias gated by run |
+| `delay_short` | cells/delay_short.sp | current-starved delay that paces the logic's handshake |
+| `suctrak` | cells/suctrak.sp | the blocks, the logic through d_cosim, kit buffers and bridges |
+| `tracker`, `counter` | rtl/ | conversion sequencer and coarse-fine counter |
+
+## Results
+
+This revision's whole circuit does not yet run through a full converter bench: the transient
+stops with a timestep too small a few comparisons into the second conversion (design notes,
+Transient runs). Every row below that needs the whole circuit is therefore open, and stands in
+signoff/pending with its reason.
+
+| Row | Limit | Result | Source | Run |
+|---|---|---|---|---|
+| function_tt, function | 0 mistracks | not measured | schematic | `signoff sim signoff/suctrak.toml track --corner tt` stopped at 24 us |
+| step_3pf | +-2 LSB | not measured | schematic | `signoff sim ... step --corner tt` stopped at 24 us |
+| coarse_step_time | 10 us | not measured | schematic | track bench, as above |
+| power (analog part) | 45 nW in all | 19 pJ a conversion, 5.1 nW sleep, 5.8 nW analog average; the routed logic's power is missing | schematic | `signoff sim signoff/suctrak.toml power --corner tt` |
+| offset | 8 mV sigma | OFFSET_RESULT | schematic | `signoff run signoff/suctrak.toml`, 30 samples at tt |
+| interferer | 1 LSB | not measured | schematic | interferer bench, stopped by the same failure |
+| dnl, inl, model_agreement | | not built | model | |
+| logic_bench, logic_reset, flow rows | | not built | | |
+
+Block figures from hand runs of the block benches (schematic):
+
+| Block | Figure | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| comparator | decision time at 0.30 V / 0.65 V common mode | 1.98 / 2.92 ns | 2.98 / 15.9 ns | 1.46 / 1.75 ns | benches/comparator.sp |
+| comparator | input noise, an estimate from .noise | 178 uV | 129 uV | 217 uV | benches/comparator_noise.sp |
+| delay_settle | rising delay | 67.9 ns | 97.4 ns | 61.4 ns | benches/delay.sp |
+| delay_short | rising / falling delay | 4.57 / 4.42 ns | 9.14 / 8.87 ns | 3.51 / 3.36 ns | benches/delay.sp |
+| capacitance meters | Cz, fine unit, side CDAC | 9.20 pF, 10.32 fF, 5.60 pF | | | track bench at tt |
+
+
+Schematic figures are simulated from the hand-written SPICE netlists with junction areas and
+estimated wire loads; nothing is extracted yet. The comparator's noise is an estimate from .noise,
+because ngspice has no periodic noise analysis.
+
+## Use
+
+Two commands do all the set-up on a fresh machine with the kit under `$PDK_ROOT`:
+
+```
+make track     # the tracking sequence at typical, with its codes conversion by conversion
+make test      # the project's own tests, then signoff run signoff/suctrak.toml
+```
+
+`make track` prints one line a conversion: the sensor capacitances, how the conversion ended, its
+time, its code, the balance code of its own simulated capacitors, and the error.
+
+The project needs these tools on the machine: ngspice 45 with the XSPICE d_cosim bridge to Icarus,
+Icarus Verilog, Python 3 with pytest, the IHP SG13G2 kit, and `signoff`, the project's sign-off
+command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
+everything that failed stands in signoff/pending with its reason.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit a block, and the top |
+| rtl/ | synthesisable SystemVerilog of the logic |
+| benches/ | ngspice decks; scripts/make_benches.py writes the converter decks from their scan schedules |
+| scripts/ | the report that turns a converter run into its figures, and the deck writer |
+| sizing/ | gm/ID and delay tables from ngspice sweeps (written to build/) |
+| signoff/ | configuration, the copy of the locked limits, and the pending list |
+| tests/ | unit tests, logic testbenches, planted faults |
+| doc/ | design review table and design notes |
