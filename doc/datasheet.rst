@@ -84,8 +84,8 @@ Characteristics
      - same run; the logic's power needs the flow
    * - Comparator offset sigma
      - 8 mV
-     - see the README's results
-     - schematic, offset bench, 30 samples
+     - 2.26 mV
+     - schematic, ``signoff run signoff/suctrak.toml``, offset bench, 30 samples at tt
    * - Comparator input noise
      - 
      - 0.18 mV rms, an estimate from .noise

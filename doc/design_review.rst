@@ -78,7 +78,7 @@ First review
      - An offset designed at the 8 mV limit fails half the seeds.
      - minor
      - Design for 6.5 mV.
-     - offset bench (row offset, 30 samples)
+     - offset bench (row offset, 30 samples): 2.26 mV sigma, met
    * - R11
      - The wake rule woke on reset and missed slow touches.
      - minor

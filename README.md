@@ -58,7 +58,7 @@ signoff/pending with its reason.
 | step_3pf | +-2 LSB | not measured | schematic | `signoff sim ... step --corner tt` stopped at 24 us |
 | coarse_step_time | 10 us | not measured | schematic | track bench, as above |
 | power (analog part) | 45 nW in all | 19 pJ a conversion, 5.1 nW sleep, 5.8 nW analog average; the routed logic's power is missing | schematic | `signoff sim signoff/suctrak.toml power --corner tt` |
-| offset | 8 mV sigma | OFFSET_RESULT | schematic | `signoff run signoff/suctrak.toml`, 30 samples at tt |
+| offset | 8 mV sigma | 2.26 mV, met | schematic | `signoff run signoff/suctrak.toml`, 30 samples at tt |
 | interferer | 1 LSB | not measured | schematic | interferer bench, stopped by the same failure |
 | dnl, inl, model_agreement | | not built | model | |
 | logic_bench, logic_reset, flow rows | | not built | | |
