@@ -37,16 +37,17 @@ Transient runs
 
 Timestep too small a few comparisons into a run (open)
    Symptom: with second-order Gear integration at reltol 1e-4 the whole circuit stops with
-   "Timestep too small ... cause unrecorded" a few comparisons into the second conversion of
-   every converter bench, and now and then in the first. The failure comes while the detector of
-   delay_settle trips, before any logic event, and it moves from scan to scan with any change of
-   the circuit or the options.
+   "Timestep too small ... cause unrecorded" a few comparisons into the second or a later
+   conversion of every converter bench, and at some corners in the first. Where it was traced, it
+   came while the detector of delay_settle tripped, before any logic event, and it moves from scan
+   to scan with any change of the circuit or the options.
    Tried, each failing again on the step or power bench: trapezoidal integration, a 10 ns step
    ceiling, 50 Newton iterations a point, abstol 0.1 nA, gmin 10 pS, chgtol 1e-13 C, the kit MIMs
-   instanced as their bare cmim_core model, a further 1 ns delay inside the co-simulated logic, a
-   plain inverter detector in delay_settle, and shorter load devices in its present detector.
-   Backward Euler (maxord 1) runs through, but at about 3,000 time points and 50 s of CPU time a
-   comparison, so the track bench would take more than an hour a corner.
+   instanced as their bare cmim_core model, the KLU solver, a further 1 ns delay inside the
+   co-simulated logic, a plain inverter detector in delay_settle, and shorter load devices in its
+   present detector. Backward Euler (maxord 1) ran the power bench through and passed the points
+   where the step bench failed, but at about 3,000 time points and 50 s of CPU time a comparison,
+   so the track bench would take more than an hour a corner.
    Status: the cause is not found. The converter rows stay unmeasured and pending, and the next
    step is a reduced case (the settling delay, the comparator and the co-simulated logic alone)
    that reproduces the failure.

@@ -88,7 +88,9 @@ make test      # the project's own tests, then signoff run signoff/suctrak.toml
 ```
 
 `make track` prints one line a conversion: the sensor capacitances, how the conversion ended, its
-time, its code, the balance code of its own simulated capacitors, and the error.
+time, its code, the balance code of its own simulated capacitors, and the error. In this revision
+the run stops with a solver failure at the start of the fourth scan, and `make track` reports that
+failure instead of the table. `make test` ends in `SIGNOFF OPEN`.
 
 The project needs these tools on the machine: ngspice 45 with the XSPICE d_cosim bridge to Icarus,
 Icarus Verilog, Python 3 with pytest, the IHP SG13G2 kit, and `signoff`, the project's sign-off
@@ -102,7 +104,7 @@ everything that failed stands in signoff/pending with its reason.
 | cells/ | one SPICE subcircuit a block, and the top |
 | rtl/ | synthesisable SystemVerilog of the logic |
 | benches/ | ngspice decks; scripts/make_benches.py writes the converter decks from their scan schedules |
-| scripts/ | the report that turns a converter run into its figures, and the deck writer |
+| scripts/ | the report that turns a converter run into its figures, the deck writer, and a plot of a run |
 | sizing/ | gm/ID and delay tables from ngspice sweeps (written to build/) |
 | signoff/ | configuration, the copy of the locked limits, and the pending list |
 | tests/ | unit tests, logic testbenches, planted faults |
