@@ -174,11 +174,17 @@ def conversions(table, vdd):
 
 # CHARGE BALANCE
 
-def balance_code(cs1, cs2, meters):
-    """Code at which both pads settle to the same voltage, from the simulated capacitors (farads)."""
+def capacitances(meters):
+    """Cz, the switched CDAC of one side and the pad parasitic (farads) from the meters (fF)."""
     cz = meters["meter_cz_ff"] * 1e-15
     cdac = (meters["meter_fine_ff"] + meters["meter_coarse_ff"]) * 1e-15
     parasitic = (meters["meter_pad_ff"] - meters["meter_cz_ff"] + meters["meter_comparator_ff"]) * 1e-15
+    return cz, cdac, parasitic
+
+
+def balance_code(cs1, cs2, meters):
+    """Code at which both pads settle to the same voltage, from the simulated capacitors (farads)."""
+    cz, cdac, parasitic = capacitances(meters)
     unit = cdac / FULL_SCALE
     total1 = cs1 + cz + cdac + parasitic
     total2 = cs2 + cz + cdac + parasitic
@@ -195,11 +201,9 @@ def plates_at_open(table, vdd):
 
 def lsb(cs1, cs2, meters):
     """Pad difference of one fine LSB at a constant pad sum (farads)."""
-    cz, unit = meters["meter_cz_ff"] * 1e-15, meters["meter_unit_ff"] * 1e-15
-    cdac = (meters["meter_fine_ff"] + meters["meter_coarse_ff"]) * 1e-15
-    parasitic = (meters["meter_pad_ff"] - meters["meter_cz_ff"] + meters["meter_comparator_ff"]) * 1e-15
+    cz, cdac, parasitic = capacitances(meters)
     total = (cs1 + cs2) / 2 + cz + cdac + parasitic
-    return 2 * unit * total / (cz + cdac / 2)
+    return 2 * meters["meter_unit_ff"] * 1e-15 * total / (cz + cdac / 2)
 
 
 def table_of(records, meters, sensors, out):
