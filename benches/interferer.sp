@@ -27,16 +27,6 @@ Binterferer finger_cm 0 V = (time > 6.85e-05) * 0.1 * sin(2 * pi * 50k * (time -
 .control
 save scan done overrun coarse_3 coarse_2 coarse_1 coarse_0 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0 pad1 pad2 xdut.reset xdut.pull xdut.c1_3 xdut.c1_2 xdut.c1_1 xdut.c1_0 xdut.c2_3 xdut.c2_2 xdut.c2_1 xdut.c2_0 xdut.f1_5 xdut.f1_4 xdut.f1_3 xdut.f1_2 xdut.f1_1 xdut.f1_0 xdut.f2_5 xdut.f2_4 xdut.f2_3 xdut.f2_2 xdut.f2_1 xdut.f2_0 xdut.xfront.zbot1 xdut.xfront.zbot2 i(vmeter_cz1) i(vmeter_pad1) i(vmeter_comp) i(vmeter_fine_top1) i(vmeter_fine_f10) i(vmeter_coarse_top1)
 tran 10n 161.0000u 0 100n
-* The lowest pad voltage is taken after reset, because the logic is unknown at power-up.
-meas tran pad1_min min v(pad1) from=0.5u
-meas tran pad2_min min v(pad2) from=0.5u
-let pad_min_mv = min(pad1_min, pad2_min) * 1000
-print pad_min_mv
-let plates = v(xdut.c1_3) + v(xdut.c1_2) + v(xdut.c1_1) + v(xdut.c1_0) + v(xdut.c2_3) + v(xdut.c2_2) + v(xdut.c2_1) + v(xdut.c2_0) + v(xdut.f1_5) + v(xdut.f1_4) + v(xdut.f1_3) + v(xdut.f1_2) + v(xdut.f1_1) + v(xdut.f1_0) + v(xdut.f2_5) + v(xdut.f2_4) + v(xdut.f2_3) + v(xdut.f2_2) + v(xdut.f2_1) + v(xdut.f2_0) + v(xdut.xfront.zbot1) + v(xdut.xfront.zbot2)
-linearize scan done overrun coarse_3 coarse_2 coarse_1 coarse_0 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0 xdut.reset xdut.pull plates
-set wr_singlescale
-set wr_vecnames
-wrdata conversions.dat scan done overrun coarse_3 coarse_2 coarse_1 coarse_0 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0 xdut.reset xdut.pull plates
 
 * METERS
 meas tran meter_cz_base integ i(vmeter_cz1) from=100n to=200n
@@ -58,6 +48,17 @@ meas tran meter_coarse_base integ i(vmeter_coarse_top1) from=100n to=200n
 meas tran meter_coarse_step integ i(vmeter_coarse_top1) from=200n to=300n
 let meter_coarse_ff = abs(meter_coarse_step - meter_coarse_base) / 0.05 * 1e15
 print meter_cz_ff meter_pad_ff meter_comparator_ff meter_fine_ff meter_unit_ff meter_coarse_ff
+
+* The lowest pad voltage is taken after reset, because the logic is unknown at power-up.
+meas tran pad1_min min v(pad1) from=0.5u
+meas tran pad2_min min v(pad2) from=0.5u
+let pad_min_mv = min(pad1_min, pad2_min) * 1000
+print pad_min_mv
+let plates = v(xdut.c1_3) + v(xdut.c1_2) + v(xdut.c1_1) + v(xdut.c1_0) + v(xdut.c2_3) + v(xdut.c2_2) + v(xdut.c2_1) + v(xdut.c2_0) + v(xdut.f1_5) + v(xdut.f1_4) + v(xdut.f1_3) + v(xdut.f1_2) + v(xdut.f1_1) + v(xdut.f1_0) + v(xdut.f2_5) + v(xdut.f2_4) + v(xdut.f2_3) + v(xdut.f2_2) + v(xdut.f2_1) + v(xdut.f2_0) + v(xdut.xfront.zbot1) + v(xdut.xfront.zbot2)
+linearize scan done overrun coarse_3 coarse_2 coarse_1 coarse_0 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0 xdut.reset xdut.pull plates
+set wr_singlescale
+set wr_vecnames
+wrdata conversions.dat scan done overrun coarse_3 coarse_2 coarse_1 coarse_0 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0 xdut.reset xdut.pull plates
 .endc
 
 .end

@@ -28,9 +28,16 @@ The logic ran in the first analysis only
    capacitance meters ahead of the transient took the image, and the transient then ran with a
    logic block of no ports. Moved after the transient, the analysis still loaded the logic a second
    time and printed "mismatched XSPICE/co-simulator input counts", which voids the run.
-   Fix: the meters measure charge in the transient itself. Each meter source steps by 50 mV at
-   200 ns, and the charge over the next 100 ns, less that of the 100 ns before, gives the
-   capacitance.
+   Fix: the meters measure charge in the transient itself. Each meter source ramps by 50 mV in
+   50 ns from 200 ns on, and the charge over 100 ns, less that of the 100 ns before, gives the
+   capacitance. With a 10 ns step the integral of the sampled current came out 0.7 % to 1.5 % low
+   against the small-signal values; with the 50 ns ramp it is within 0.4 %.
+
+The meters read nothing
+   Cause: the measures of the meter currents came after ``linearize``, which leaves a new current
+   plot that holds only the linearized waveforms, so every meter measure failed with "no such
+   vector".
+   Fix: the meters are measured right after the transient, before ``linearize``.
 
 Transient runs
 --------------

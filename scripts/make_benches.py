@@ -157,7 +157,8 @@ def deck(name, schedule):
             ".endc", "", ".end"]
         return "\n".join(lines) + "\n"
     # The step ceiling is set, because ngspice would otherwise hold every step under the 10 ns print step.
-    lines += [save_line(), f"tran 10n {microseconds(stop)} 0 100n", *waveform_lines(), *meter_lines(), ".endc", "", ".end"]
+    # The meters are read before linearize, which leaves a new current plot without their currents.
+    lines += [save_line(), f"tran 10n {microseconds(stop)} 0 100n", *meter_lines(), "", *waveform_lines(), ".endc", "", ".end"]
     return "\n".join(lines) + "\n"
 
 
