@@ -72,8 +72,8 @@ Characteristics
      - Source and run
    * - Conversion energy, no touch, both rails
      - 50 pJ (budget)
-     - 19 pJ
-     - schematic, ``signoff sim signoff/suctrak.toml power --corner tt``
+     - 18.9 pJ
+     - schematic, ``signoff run signoff/suctrak.toml``, power bench at tt
    * - Analog sleep, both rails, 27 C
      - 8 nW (budget)
      - 5.1 nW

@@ -54,11 +54,11 @@ signoff/pending with its reason.
 
 | Row | Limit | Result | Source | Run |
 |---|---|---|---|---|
-| function_tt, function | 0 mistracks | not measured | schematic | `signoff sim signoff/suctrak.toml track --corner tt` stopped at 24 us |
-| step_3pf | +-2 LSB | not measured | schematic | `signoff sim ... step --corner tt` stopped at 24 us |
+| function_tt, function | 0 mistracks | not measured | schematic | `signoff run signoff/suctrak.toml`: the track bench stopped at 72.7 us at tt, in the fourth scan |
+| step_3pf | +-2 LSB | not measured | schematic | same run: the step bench stopped at 24.3 us at tt, in its second conversion |
 | coarse_step_time | 10 us | not measured | schematic | track bench, as above |
-| power (analog part) | 45 nW in all | 19 pJ a conversion, 5.1 nW sleep, 5.8 nW analog average; the routed logic's power is missing | schematic | `signoff sim signoff/suctrak.toml power --corner tt` |
-| offset | 8 mV sigma | 2.26 mV, met | schematic | `signoff run signoff/suctrak.toml`, 30 samples at tt |
+| power (analog part) | 45 nW in all | 18.9 pJ a conversion, 5.1 nW sleep, 5.8 nW analog average; the routed logic's power is missing | schematic | same run, power bench at tt |
+| offset | 8 mV sigma | 2.26 mV, met | schematic | same run, 30 samples at tt |
 | interferer | 1 LSB | not measured | schematic | interferer bench, stopped by the same failure |
 | dnl, inl, model_agreement | | not built | model | |
 | logic_bench, logic_reset, flow rows | | not built | | |
@@ -71,7 +71,7 @@ Block figures from hand runs of the block benches (schematic):
 | comparator | input noise, an estimate from .noise | 178 uV | 129 uV | 217 uV | benches/comparator_noise.sp |
 | delay_settle | rising delay | 67.9 ns | 97.4 ns | 61.4 ns | benches/delay.sp |
 | delay_short | rising / falling delay | 4.57 / 4.42 ns | 9.14 / 8.87 ns | 3.51 / 3.36 ns | benches/delay.sp |
-| capacitance meters | Cz, fine unit, side CDAC | 9.20 pF, 10.32 fF, 5.60 pF | | | track bench at tt |
+| capacitance meters | Cz, fine unit, side CDAC | 9.20 pF, 10.32 fF, 5.60 pF | | | small-signal meters of an earlier track bench at tt |
 
 
 Schematic figures are simulated from the hand-written SPICE netlists with junction areas and
@@ -89,7 +89,7 @@ make test      # the project's own tests, then signoff run signoff/suctrak.toml
 
 `make track` prints one line a conversion: the sensor capacitances, how the conversion ended, its
 time, its code, the balance code of its own simulated capacitors, and the error. In this revision
-the run stops with a solver failure at the start of the fourth scan, and `make track` reports that
+the run stops with a solver failure early in the fourth scan, and `make track` reports that
 failure instead of the table. `make test` ends in `SIGNOFF OPEN`.
 
 The project needs these tools on the machine: ngspice 45 with the XSPICE d_cosim bridge to Icarus,
