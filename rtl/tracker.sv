@@ -43,6 +43,7 @@ module tracker (
   logic       saturated;
   logic       reversal;
   logic       event_pending;
+  logic       abort;
 
   // SCAN EDGE
   // The edge is kept as a toggle, so a conversion that is still running can ignore it.
@@ -56,6 +57,7 @@ module tracker (
   assign want_up   = outn;
   assign saturated = want_up ? at_top : at_bottom;
   assign reversal  = have_last && (want_up != last_up);
+  assign abort     = !scan && (state == OPEN || state == SETTLE || state == RELEASE);
 
   // HANDSHAKE
   // Each state names the event that moves it on; the short chain turns that event into a tick.
@@ -94,6 +96,9 @@ module tracker (
       changes   <= 2'd0;
       done      <= 1'b0;
       overrun   <= 1'b0;
+    end else if (abort) begin
+      aborted <= 1'b1;
+      state   <= DRAIN;
     end else begin
       case (state)
         IDLE: begin
@@ -106,18 +111,10 @@ module tracker (
         OPEN: begin
           have_last <= 1'b0;
           changes   <= 2'd0;
-          if (!scan) begin
-            aborted <= 1'b1;
-            state   <= DRAIN;
-          end else begin
-            state <= SETTLE;
-          end
+          state     <= SETTLE;
         end
         SETTLE: begin
-          if (!scan) begin
-            aborted <= 1'b1;
-            state   <= DRAIN;
-          end else if (saturated) begin
+          if (saturated) begin
             state <= DRAIN;
           end else begin
             have_last <= 1'b1;
@@ -127,14 +124,7 @@ module tracker (
             else                             state <= RELEASE;
           end
         end
-        RELEASE: begin
-          if (!scan) begin
-            aborted <= 1'b1;
-            state   <= DRAIN;
-          end else begin
-            state <= SETTLE;
-          end
-        end
+        RELEASE: state <= SETTLE;
         DRAIN: state <= WAIT;
         WAIT: begin
           scan_seen <= scan_toggle;
