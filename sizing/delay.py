@@ -123,10 +123,7 @@ def main():
                                               f"{edge} edge found no event")
                         table.append([name, current, edge, delay])
             target = out / f"delay_{corner}.csv"
-            with open(target, "w") as handle:
-                handle.write("stage,i_bias_a,edge,delay_s\n")
-                for name, current, edge, delay in table:
-                    handle.write(f"{name},{current:.4g},{edge},{delay:.6g}\n")
+            gmid.write_csv(target, ["stage", "i_bias_a", "edge", "delay_s"], table)
             print(f"wrote {target}")
     except SizingError as error:
         print(f"delay.py: {error}", file=sys.stderr)

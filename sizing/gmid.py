@@ -176,7 +176,7 @@ def write_csv(path, columns, rows):
         writer = csv.writer(handle)
         writer.writerow(columns)
         for row in rows:
-            writer.writerow([f"{value:.6g}" for value in row])
+            writer.writerow([f"{value:.6g}" if isinstance(value, float) else value for value in row])
 
 
 def main():

@@ -67,10 +67,7 @@ def main():
                 table.append(["pmos_vref", length, VDS_ON / pon, poff])
                 table.append(["pmos_vref_gate_vdd", length, float("nan"), prev])
             path = out / f"switch_{corner}.csv"
-            with open(path, "w") as handle:
-                handle.write("device,l_um,ron_ohm_um,ioff_a_per_um\n")
-                for device, length, ron, ioff in table:
-                    handle.write(f"{device},{length:g},{ron:.4g},{ioff:.4g}\n")
+            gmid.write_csv(path, ["device", "l_um", "ron_ohm_um", "ioff_a_per_um"], table)
             print(f"wrote {path}")
     except gmid.SizingError as problem:
         print(f"switch: {problem}", file=sys.stderr)
