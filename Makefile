@@ -23,8 +23,11 @@ build/suctrak_logic.vvp: $(RTL) | tools
 # SIZING TABLES
 tables: | tools
 	$(PYTHON) sizing/gmid.py --out build
-	$(PYTHON) sizing/delay.py --out build
 	$(PYTHON) sizing/switch.py --out build
+	$(PYTHON) sizing/leakage.py --out build
+	$(PYTHON) sizing/op_comparator.py --out build
+	$(PYTHON) sizing/width.py --out build
+	$(PYTHON) sizing/delay.py --out build
 
 # MAIN JOB: the tracking sequence at typical, with its codes
 track: logic

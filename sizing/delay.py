@@ -1,14 +1,17 @@
 #!/usr/bin/env python3
 
-import argparse
 import sys
-from pathlib import Path
 
-import gmid
-from gmid import CORNERS, SizingError, mos
+import spice
+from spice import CORNERS, SizingError, mos
 
-CURRENTS_A = [200e-9, 400e-9, 800e-9, 1.6e-6, 3.2e-6]
 EDGES = ("rise", "fall")
+COLUMNS = ["stage", "i_bias_a", "vdd_v", "edge", "delay_s"]
+
+# Octaves of bias current, and the resistor current of each chain at tt, ss_cold and ff_hot
+# (cells/delay_settle.sp and cells/delay_short.sp)
+GRID_A = [200e-9, 400e-9, 800e-9, 1.6e-6]
+CHAIN_A = {"settle": [520e-9, 280e-9, 970e-9], "short": [510e-9, 260e-9, 960e-9]}
 
 # STAGES
 # Each stage is the ramp node of its chain with the next stage (the detector) as load. The current
@@ -25,29 +28,32 @@ HIGH_NS = 450.0
 STOP_NS = 550.0
 
 
-def stage_lines(name, index, stage):
+def currents(name):
+    return sorted(GRID_A + CHAIN_A[name])
+
+
+def stage_lines(name, index, current, stage):
     """One ramp stage, its bias diode and its detector, driven from node 'drive'."""
     tag = f"{name}{index}"
-    current = CURRENTS_A[index]
     width, length = stage["pcap"]
     lines = [
         f"* {name} stage at {current * 1e9:g} nA",
         f"ibias_{tag} vdd bias_{tag} {current:g}",
         mos(f"d_{tag}", "nmos", f"bias_{tag}", f"bias_{tag}", "0", "0", 0.5, stage["starve_l"],
-            stage["diode_m"]),
+            multiplier=stage["diode_m"]),
         mos(f"in_n_{tag}", "nmos", f"in_{tag}", "drive", "0", "0", 0.3, 0.13),
         mos(f"in_p_{tag}", "pmos", f"in_{tag}", "drive", "vdd", "vdd", 0.5, 0.13),
         mos(f"enable_{tag}", "pmos", f"reset_{tag}", "0", "vdd", "vdd", 0.5, 0.13),
         mos(f"reset_{tag}", "pmos", f"ramp_{tag}", f"in_{tag}", f"reset_{tag}", "vdd", 0.5, 0.13),
         mos(f"switch_{tag}", "nmos", f"ramp_{tag}", f"in_{tag}", f"tail_{tag}", "0", 0.3, 0.13),
         mos(f"starve_{tag}", "nmos", f"tail_{tag}", f"bias_{tag}", "0", "0", 0.5, stage["starve_l"],
-            stage["starve_m"]),
+            multiplier=stage["starve_m"]),
         mos(f"pcap_{tag}", "pmos", "vdd", f"ramp_{tag}", "vdd", "vdd", width, length),
         mos(f"weak_{tag}", "pmos", f"weak_{tag}", "0", "vdd", "vdd", 0.15, stage["weak_l"]),
         mos(f"sense_p_{tag}", "pmos", f"sense_{tag}", f"ramp_{tag}", f"weak_{tag}", "vdd", 0.5, 0.13),
         mos(f"sense_n_{tag}", "nmos", f"sense_{tag}", f"ramp_{tag}", f"source_{tag}", "0", 0.5, stage["sense_l"]),
         mos(f"source_{tag}", "nmos", f"source_{tag}", f"source_{tag}", "0", "0", 0.5, stage["sense_l"],
-            stage["degenerate_m"]),
+            multiplier=stage["degenerate_m"]),
         f"xcw_ramp_{tag} ramp_{tag} 0 cparasitic c=2f",
         f"xcw_sense_{tag} sense_{tag} 0 cparasitic c=2f",
         f"xcw_tail_{tag} tail_{tag} 0 cparasitic c=1f",
@@ -57,14 +63,13 @@ def stage_lines(name, index, stage):
 
 def delay_deck(corner):
     vdd = CORNERS[corner]["vdd"]
-    lines = [f"Ramp stage delay at {corner}"]
-    lines += gmid.model_lines(corner, with_capacitors=True)
+    lines = [f"Ramp stage delay at {corner}"] + spice.model_lines(corner)
     lines += ["", "vdd vdd 0 {vdd}",
               f"vdrive drive 0 pulse({vdd:g} 0 {START_NS:g}n 0.2n 0.2n {HIGH_NS:g}n {2 * STOP_NS:g}n)"]
     measures, names = [], []
     for name, stage in STAGES.items():
-        for index in range(len(CURRENTS_A)):
-            block, node_in, node_out = stage_lines(name, index, stage)
+        for index, current in enumerate(currents(name)):
+            block, node_in, node_out = stage_lines(name, index, current, stage)
             lines += [""] + block
             for edge in EDGES:
                 label = f"{edge}_{name}{index}"
@@ -98,38 +103,20 @@ def read_figures(log, names):
     return figures
 
 
-def main():
-    parser = argparse.ArgumentParser(description="delay of the ramp stages of the delay chains against bias current")
-    parser.add_argument("--out", default="build", help="folder of the tables (default build)")
-    arguments = parser.parse_args()
-
-    out = Path(arguments.out)
-    folder = out / "sizing"
-    try:
-        paths = gmid.kit_paths()
-        program = gmid.find_ngspice()
-        gmid.prepare_run_folder(folder, paths)
-        for corner in CORNERS:
-            deck, names = delay_deck(corner)
-            log = gmid.run_ngspice(program, folder, f"delay_{corner}.sp", deck)
-            values = read_figures(log, names)
-            table = []
-            for name in STAGES:
-                for index, current in enumerate(CURRENTS_A):
-                    for edge in EDGES:
-                        delay = values[f"{edge}_{name}{index}"]
-                        if delay <= 0:
-                            raise SizingError(f"{corner}: {name} stage at {current * 1e9:g} nA, "
-                                              f"{edge} edge found no event")
-                        table.append([name, current, edge, delay])
-            target = out / f"delay_{corner}.csv"
-            gmid.write_csv(target, ["stage", "i_bias_a", "edge", "delay_s"], table)
-            print(f"wrote {target}")
-    except SizingError as error:
-        print(f"delay.py: {error}", file=sys.stderr)
-        return 1
-    return 0
+def sweep(simulator, corner):
+    name = f"delay_{corner}"
+    deck, labels = delay_deck(corner)
+    values = read_figures(simulator.run(name, deck), labels)
+    rows = []
+    for stage in STAGES:
+        for index, current in enumerate(currents(stage)):
+            for edge in EDGES:
+                delay = values[f"{edge}_{stage}{index}"]
+                if delay <= 0:
+                    raise SizingError(f"{corner}: {stage} stage at {current * 1e9:g} nA, {edge} edge found no event")
+                rows.append([stage, current, CORNERS[corner]["vdd"], edge, delay])
+    return [(name, COLUMNS, rows)]
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(spice.main("delay.py", "delay of the ramp stages of the delay chains against bias current", sweep))
