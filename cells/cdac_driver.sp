@@ -1,218 +1,53 @@
 .subckt cdac_driver code_9 code_8 code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0 pull c1_3 c1_2 c1_1 c1_0 c2_3 c2_2 c2_1 c2_0 f1_5 f1_4 f1_3 f1_2 f1_1 f1_0 f2_5 f2_4 f2_3 f2_2 f2_1 f2_0 vref vdd vss
 
-* Each plate is pull AND bit on side 1 and pull AND NOT bit on side 2. The gates run on vdd and
-* the last inverter on vref, so a high gate input holds its PMOS off with vdd - vref to spare.
+* PLATE DRIVER
+* Defined inside, so that the block's own netlist carries it.
+.subckt plate_driver bit pull plate1 plate2 vref vdd vss wp=0.3u wn=0.15u
 
-* COARSE BIT 3, 2.64 pF
-XMc3i_n c3_b code_9 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMc3i_p c3_b code_9 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMc3s1na c3g1 pull c3m1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMc3s1nb c3m1 code_9 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMc3s1pa c3g1 pull vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMc3s1pb c3g1 code_9 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMc3o1p c1_3 c3g1 vref vref sg13_lv_pmos w=5u l=0.13u ng=1 m=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ 0.7 kohm at ss_cold, tau 1.80 ns (switch table)
-XMc3o1n c1_3 c3g1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ fall within the same 20 ns
-XMc3s2na c3g2 pull c3m2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMc3s2nb c3m2 c3_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMc3s2pa c3g2 pull vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMc3s2pb c3g2 c3_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMc3o2p c2_3 c3g2 vref vref sg13_lv_pmos w=5u l=0.13u ng=1 m=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMc3o2n c2_3 c3g2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+* Side 1 is pull AND bit and side 2 pull AND NOT bit. The gates run on vdd and the output inverter on
+* vref, so a high gate input holds its PMOS off with vdd - vref to spare.
 
-* COARSE BIT 2, 1.32 pF
-XMc2i_n c2_b code_8 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMc2i_p c2_b code_8 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMc2s1na c2g1 pull c2m1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMc2s1nb c2m1 code_8 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMc2s1pa c2g1 pull vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMc2s1pb c2g1 code_8 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMc2o1p c1_2 c2g1 vref vref sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ 1.4 kohm at ss_cold, tau 1.80 ns (switch table)
-XMc2o1n c1_2 c2g1 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ fall within the same 20 ns
-XMc2s2na c2g2 pull c2m2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMc2s2nb c2m2 c2_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMc2s2pa c2g2 pull vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMc2s2pb c2g2 c2_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMc2o2p c2_2 c2g2 vref vref sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMc2o2n c2_2 c2g2 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+* BIT INVERTER
+XMin bit_bar bit vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one NAND input and its wire
+XMip bit_bar bit vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
 
-* COARSE BIT 1, 661 fF
-XMc1i_n c1_b code_7 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMc1i_p c1_b code_7 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMc1s1na c1g1 pull c1m1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMc1s1nb c1m1 code_7 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMc1s1pa c1g1 pull vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMc1s1pb c1g1 code_7 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMc1o1p c1_1 c1g1 vref vref sg13_lv_pmos w=1.3u l=0.13u ng=1 m=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u $ 2.6 kohm at ss_cold, tau 1.73 ns (switch table)
-XMc1o1n c1_1 c1g1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u $ fall within the same 20 ns
-XMc1s2na c1g2 pull c1m2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMc1s2nb c1m2 c1_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMc1s2pa c1g2 pull vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMc1s2pb c1g2 c1_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMc1o2p c2_1 c1g2 vref vref sg13_lv_pmos w=1.3u l=0.13u ng=1 m=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u
-XMc1o2n c2_1 c1g2 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+* SIDE 1
+XMs1na gate1 pull mid1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ stack of two, twice the inverter width
+XMs1nb mid1 bit vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMs1pa gate1 pull vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
+XMs1pb gate1 bit vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
+XMo1p plate1 gate1 vref vref sg13_lv_pmos w={wp} l=0.13u ng=1 m=1 ad={wp*0.34u} as={wp*0.34u} pd={2*(wp+0.34u)} ps={2*(wp+0.34u)}
+XMo1n plate1 gate1 vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 m=1 ad={wn*0.34u} as={wn*0.34u} pd={2*(wn+0.34u)} ps={2*(wn+0.34u)}
 
-* COARSE BIT 0, 330 fF
-XMc0i_n c0_b code_6 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMc0i_p c0_b code_6 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMc0s1na c0g1 pull c0m1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMc0s1nb c0m1 code_6 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMc0s1pa c0g1 pull vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMc0s1pb c0g1 code_6 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMc0o1p c1_0 c0g1 vref vref sg13_lv_pmos w=0.65u l=0.13u ng=1 m=1 ad=0.221p as=0.221p pd=1.98u ps=1.98u $ 5.2 kohm at ss_cold, tau 1.73 ns (switch table)
-XMc0o1n c1_0 c0g1 vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u $ fall within the same 20 ns
-XMc0s2na c0g2 pull c0m2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMc0s2nb c0m2 c0_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMc0s2pa c0g2 pull vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMc0s2pb c0g2 c0_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMc0o2p c2_0 c0g2 vref vref sg13_lv_pmos w=0.65u l=0.13u ng=1 m=1 ad=0.221p as=0.221p pd=1.98u ps=1.98u
-XMc0o2n c2_0 c0g2 vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
-
-* FINE BIT 5, 330 fF
-XMf5i_n f5_b code_5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMf5i_p f5_b code_5 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMf5s1na f5g1 pull f5m1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMf5s1nb f5m1 code_5 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMf5s1pa f5g1 pull vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMf5s1pb f5g1 code_5 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMf5o1p f1_5 f5g1 vref vref sg13_lv_pmos w=0.65u l=0.13u ng=1 m=1 ad=0.221p as=0.221p pd=1.98u ps=1.98u $ 5.2 kohm at ss_cold, tau 1.73 ns (switch table)
-XMf5o1n f1_5 f5g1 vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u $ fall within the same 20 ns
-XMf5s2na f5g2 pull f5m2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMf5s2nb f5m2 f5_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMf5s2pa f5g2 pull vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMf5s2pb f5g2 f5_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMf5o2p f2_5 f5g2 vref vref sg13_lv_pmos w=0.65u l=0.13u ng=1 m=1 ad=0.221p as=0.221p pd=1.98u ps=1.98u
-XMf5o2n f2_5 f5g2 vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
-
-* FINE BIT 4, 165 fF
-XMf4i_n f4_b code_4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMf4i_p f4_b code_4 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMf4s1na f4g1 pull f4m1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMf4s1nb f4m1 code_4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMf4s1pa f4g1 pull vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMf4s1pb f4g1 code_4 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMf4o1p f1_4 f4g1 vref vref sg13_lv_pmos w=0.35u l=0.13u ng=1 m=1 ad=0.119p as=0.119p pd=1.38u ps=1.38u $ 9.7 kohm at ss_cold, tau 1.60 ns (switch table)
-XMf4o1n f1_4 f4g1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ fall within the same 20 ns
-XMf4s2na f4g2 pull f4m2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMf4s2nb f4m2 f4_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMf4s2pa f4g2 pull vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMf4s2pb f4g2 f4_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMf4o2p f2_4 f4g2 vref vref sg13_lv_pmos w=0.35u l=0.13u ng=1 m=1 ad=0.119p as=0.119p pd=1.38u ps=1.38u
-XMf4o2n f2_4 f4g2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-
-* FINE BIT 3, 83 fF
-XMf3i_n f3_b code_3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMf3i_p f3_b code_3 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMf3s1na f3g1 pull f3m1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMf3s1nb f3m1 code_3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMf3s1pa f3g1 pull vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMf3s1pb f3g1 code_3 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMf3o1p f1_3 f3g1 vref vref sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 11.3 kohm at ss_cold, tau 0.94 ns (switch table)
-XMf3o1n f1_3 f3g1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ fall within the same 20 ns
-XMf3s2na f3g2 pull f3m2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMf3s2nb f3m2 f3_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMf3s2pa f3g2 pull vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMf3s2pb f3g2 f3_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMf3o2p f2_3 f3g2 vref vref sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMf3o2n f2_3 f3g2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-
-* FINE BIT 2, 41 fF
-XMf2i_n f2_b code_2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMf2i_p f2_b code_2 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMf2s1na f2g1 pull f2m1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMf2s1nb f2m1 code_2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMf2s1pa f2g1 pull vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMf2s1pb f2g1 code_2 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMf2o1p f1_2 f2g1 vref vref sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 11.3 kohm at ss_cold, tau 0.47 ns (switch table)
-XMf2o1n f1_2 f2g1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ fall within the same 20 ns
-XMf2s2na f2g2 pull f2m2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMf2s2nb f2m2 f2_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMf2s2pa f2g2 pull vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMf2s2pb f2g2 f2_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMf2o2p f2_2 f2g2 vref vref sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMf2o2n f2_2 f2g2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-
-* FINE BIT 1, 21 fF
-XMf1i_n f1_b code_1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMf1i_p f1_b code_1 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMf1s1na f1g1 pull f1m1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMf1s1nb f1m1 code_1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMf1s1pa f1g1 pull vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMf1s1pb f1g1 code_1 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMf1o1p f1_1 f1g1 vref vref sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 11.3 kohm at ss_cold, tau 0.23 ns (switch table)
-XMf1o1n f1_1 f1g1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ fall within the same 20 ns
-XMf1s2na f1g2 pull f1m2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMf1s2nb f1m2 f1_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMf1s2pa f1g2 pull vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMf1s2pb f1g2 f1_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMf1o2p f2_1 f1g2 vref vref sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMf1o2n f2_1 f1g2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-
-* FINE BIT 0, 10 fF
-XMf0i_n f0_b code_0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMf0i_p f0_b code_0 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMf0s1na f0g1 pull f0m1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMf0s1nb f0m1 code_0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMf0s1pa f0g1 pull vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMf0s1pb f0g1 code_0 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMf0o1p f1_0 f0g1 vref vref sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 11.3 kohm at ss_cold, tau 0.12 ns (switch table)
-XMf0o1n f1_0 f0g1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ fall within the same 20 ns
-XMf0s2na f0g2 pull f0m2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMf0s2nb f0m2 f0_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMf0s2pa f0g2 pull vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMf0s2pb f0g2 f0_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMf0o2p f2_0 f0g2 vref vref sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMf0o2n f2_0 f0g2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* SIDE 2
+XMs2na gate2 pull mid2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMs2nb mid2 bit_bar vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMs2pa gate2 pull vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
+XMs2pb gate2 bit_bar vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
+XMo2p plate2 gate2 vref vref sg13_lv_pmos w={wp} l=0.13u ng=1 m=1 ad={wp*0.34u} as={wp*0.34u} pd={2*(wp+0.34u)} ps={2*(wp+0.34u)}
+XMo2n plate2 gate2 vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 m=1 ad={wn*0.34u} as={wn*0.34u} pd={2*(wn+0.34u)} ps={2*(wn+0.34u)}
 
 * WIRE LOADS
-XCWc3b c3_b vss cparasitic c=1.5f
-XCWc3g1 c3g1 vss cparasitic c=1.5f
-XCWc3m1 c3m1 vss cparasitic c=0.5f
-XCWc3g2 c3g2 vss cparasitic c=1.5f
-XCWc3m2 c3m2 vss cparasitic c=0.5f
-XCWc2b c2_b vss cparasitic c=1.5f
-XCWc2g1 c2g1 vss cparasitic c=1.5f
-XCWc2m1 c2m1 vss cparasitic c=0.5f
-XCWc2g2 c2g2 vss cparasitic c=1.5f
-XCWc2m2 c2m2 vss cparasitic c=0.5f
-XCWc1b c1_b vss cparasitic c=1.5f
-XCWc1g1 c1g1 vss cparasitic c=1.5f
-XCWc1m1 c1m1 vss cparasitic c=0.5f
-XCWc1g2 c1g2 vss cparasitic c=1.5f
-XCWc1m2 c1m2 vss cparasitic c=0.5f
-XCWc0b c0_b vss cparasitic c=1.5f
-XCWc0g1 c0g1 vss cparasitic c=1.5f
-XCWc0m1 c0m1 vss cparasitic c=0.5f
-XCWc0g2 c0g2 vss cparasitic c=1.5f
-XCWc0m2 c0m2 vss cparasitic c=0.5f
-XCWf5b f5_b vss cparasitic c=1.5f
-XCWf5g1 f5g1 vss cparasitic c=1.5f
-XCWf5m1 f5m1 vss cparasitic c=0.5f
-XCWf5g2 f5g2 vss cparasitic c=1.5f
-XCWf5m2 f5m2 vss cparasitic c=0.5f
-XCWf4b f4_b vss cparasitic c=1.5f
-XCWf4g1 f4g1 vss cparasitic c=1.5f
-XCWf4m1 f4m1 vss cparasitic c=0.5f
-XCWf4g2 f4g2 vss cparasitic c=1.5f
-XCWf4m2 f4m2 vss cparasitic c=0.5f
-XCWf3b f3_b vss cparasitic c=1.5f
-XCWf3g1 f3g1 vss cparasitic c=1.5f
-XCWf3m1 f3m1 vss cparasitic c=0.5f
-XCWf3g2 f3g2 vss cparasitic c=1.5f
-XCWf3m2 f3m2 vss cparasitic c=0.5f
-XCWf2b f2_b vss cparasitic c=1.5f
-XCWf2g1 f2g1 vss cparasitic c=1.5f
-XCWf2m1 f2m1 vss cparasitic c=0.5f
-XCWf2g2 f2g2 vss cparasitic c=1.5f
-XCWf2m2 f2m2 vss cparasitic c=0.5f
-XCWf1b f1_b vss cparasitic c=1.5f
-XCWf1g1 f1g1 vss cparasitic c=1.5f
-XCWf1m1 f1m1 vss cparasitic c=0.5f
-XCWf1g2 f1g2 vss cparasitic c=1.5f
-XCWf1m2 f1m2 vss cparasitic c=0.5f
-XCWf0b f0_b vss cparasitic c=1.5f
-XCWf0g1 f0g1 vss cparasitic c=1.5f
-XCWf0m1 f0m1 vss cparasitic c=0.5f
-XCWf0g2 f0g2 vss cparasitic c=1.5f
-XCWf0m2 f0m2 vss cparasitic c=0.5f
+XCWbar bit_bar vss cparasitic c=1.5f
+XCWg1 gate1 vss cparasitic c=1.5f
+XCWm1 mid1 vss cparasitic c=0.5f
+XCWg2 gate2 vss cparasitic c=1.5f
+XCWm2 mid2 vss cparasitic c=0.5f
+
+.ends plate_driver
+
+* ONE DRIVER A BIT
+* wp sets the plate's rise at ss_cold against the 20 ns settling budget, from 3.37 kohm um for the
+* PMOS on the vref rail (switch_ss_cold, pmos_vref at L 0.13). wn lets the plate fall within the same time.
+xcoarse3 code_9 pull c1_3 c2_3 vref vdd vss plate_driver wp=5u wn=1.5u   $ 2.64 pF, 0.67 kohm, tau 1.78 ns
+xcoarse2 code_8 pull c1_2 c2_2 vref vdd vss plate_driver wp=2.5u wn=0.8u $ 1.32 pF, 1.35 kohm, tau 1.78 ns
+xcoarse1 code_7 pull c1_1 c2_1 vref vdd vss plate_driver wp=1.3u wn=0.4u $ 661 fF, 2.6 kohm, tau 1.71 ns
+xcoarse0 code_6 pull c1_0 c2_0 vref vdd vss plate_driver wp=0.65u wn=0.2u $ 330 fF, 5.2 kohm, tau 1.71 ns
+xfine5 code_5 pull f1_5 f2_5 vref vdd vss plate_driver wp=0.65u wn=0.2u   $ 330 fF, 5.2 kohm, tau 1.71 ns
+xfine4 code_4 pull f1_4 f2_4 vref vdd vss plate_driver wp=0.35u wn=0.15u  $ 165 fF, 9.6 kohm, tau 1.59 ns
+xfine3 code_3 pull f1_3 f2_3 vref vdd vss plate_driver wp=0.3u wn=0.15u   $ 83 fF, 11.2 kohm, tau 0.93 ns, NMOS at minimum width
+xfine2 code_2 pull f1_2 f2_2 vref vdd vss plate_driver wp=0.3u wn=0.15u   $ 41 fF, tau 0.47 ns, same devices as bit 3
+xfine1 code_1 pull f1_1 f2_1 vref vdd vss plate_driver wp=0.3u wn=0.15u   $ 21 fF, tau 0.23 ns, same devices as bit 3
+xfine0 code_0 pull f1_0 f2_0 vref vdd vss plate_driver wp=0.3u wn=0.15u   $ 10 fF, tau 0.12 ns, same devices as bit 3
 
 .ends cdac_driver

@@ -2,13 +2,13 @@
 
 * CLOCK INVERTER
 XMckp clkb clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ clkb falls in 0.15 ns into about 20 fF of tail and reset gates
-XMckn clkb clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ off while idle, L 0.13u leaks least (26 pA/um at tt against 240 pA/um at 0.5u, leakage sweep)
+XMckn clkb clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ off while idle, L 0.13u leaks least (26 pA/um at tt against 240 pA/um at 0.5u, leakage_tt)
 
 * PREAMPLIFIER
 * The tail switch is weak on purpose. It sets the current at tt and ff, which keeps the pair near
 * weak inversion for noise, and it stays in triode at the slow corner's high common mode.
-XMtail tail clkb vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 37 uA limit at tt and 0.49 V, so the pair sits at 0.57 uA/um and gm/ID 21 (gmid_tt_pmos), 20 mV drop at ss_cold and 0.65 V (op sweep)
-XMinp dip inp tail tail sg13_lv_pmos w=32u l=0.25u ng=8 m=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u $ 4 um fingers, wider ones lose current at ss_cold (width sweep), 89 nA/um at Vsg 0.43 V (gmid_ss_cold_pmos) gives 1.5 uA at 0.65 V after the tail drop, Vt sigma 0.78 mV
+XMtail tail clkb vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 37 uA limit at tt and 0.49 V, so the pair sits at 0.57 uA/um and gm/ID 21 (gmid_tt_pmos), 20 mV drop at ss_cold and 0.65 V (op_comparator_ss_cold)
+XMinp dip inp tail tail sg13_lv_pmos w=32u l=0.25u ng=8 m=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u $ 4 um fingers, wider ones lose current at ss_cold (width_ss_cold), 89 nA/um at Vsg 0.43 V (gmid_ss_cold_pmos) gives 1.5 uA at 0.65 V after the tail drop, Vt sigma 0.78 mV
 XMinn din inn tail tail sg13_lv_pmos w=32u l=0.25u ng=8 m=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u
 XMrstp dip clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ empties 37 fF well within the reset phase, L 0.13u for the lowest off current
 XMrstn din clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -24,7 +24,7 @@ XMlpp latp latn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=
 XMlpn latn latp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMlnp latp latn xp vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMlnn latn latp xn vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMdp xp din vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ L 0.13u for idle leakage (leakage sweep), Vt sigma 7.6 mV divided by the preamplifier gain (offset sigma 1.5 mV)
+XMdp xp din vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ L 0.13u for idle leakage (leakage_tt), Vt sigma 7.6 mV divided by the preamplifier gain (offset sigma 1.5 mV)
 XMdn xn dip vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * OUTPUT INVERTERS
