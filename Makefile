@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/suctrak.toml
 RTL := rtl/counter.sv rtl/tracker.sv rtl/suctrak_logic.sv
 
-.PHONY: all logic tables track test unit signoff clean tools deps
+.PHONY: all logic tables track hand test unit signoff clean tools deps
 
 all: logic
 
@@ -33,6 +33,21 @@ tables: | tools
 track: logic
 	signoff sim $(CONFIG) track --corner tt
 	@cat build/signoff/suctrak.sim.track/spec/track/tt/post.log
+
+# HAND RUN
+# One converter bench at typical with plain ngspice, in build/hand/BENCH (make hand BENCH=step). The
+# folder gets the kit's start-up file with the configuration's options, and a link named $$root to the
+# project, because ngspice reads the d_cosim image path in the fixture literally.
+BENCH ?= track
+OPTIONS := $(shell sed -n 's/^options = "\(.*\)"/\1/p' $(CONFIG))
+
+hand: logic
+	mkdir -p build/hand/$(BENCH)
+	cp "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" build/hand/$(BENCH)/.spiceinit
+	printf 'set num_threads=1\noption %s\n' "$(OPTIONS)" >> build/hand/$(BENCH)/.spiceinit
+	ln -sfn ../../.. 'build/hand/$(BENCH)/$$root'
+	cd build/hand/$(BENCH) && PDK=ihp-sg13g2 ngspice -b ../../../benches/$(BENCH).sp > run.log 2>&1
+	$(PYTHON) scripts/conversion_report.py $(BENCH) --dir build/hand/$(BENCH) --deck benches/$(BENCH).sp --vdd 1.2 --vref 1.0
 
 # TESTS
 deps:

@@ -41,4 +41,23 @@ Cload_fine_0 fine_0 0 20f
 Cload_done done 0 20f
 Cload_overrun overrun 0 20f
 .include ../cells/suctrak.sp
+
+* KIT AND BLOCKS FOR A RUN BY HAND
+* Typical corner. signoff replaces these lines with the corner and the blocks of its run.
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include ../cells/pad_frontend.sp
+.include ../cells/cdac_coarse.sp
+.include ../cells/cdac_fine.sp
+.include ../cells/cdac_driver.sp
+.include ../cells/comparator.sp
+.include ../cells/delay_settle.sp
+.include ../cells/delay_short.sp
+
+* CO-SIMULATED LOGIC
+* The outputs change 1 ns after the inputs, about a routed gate's delay. With 10 ps the solver could
+* back up past an event that Icarus had already taken.
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/suctrak_logic.vvp"] delay=1n
 .include capacitance_meters.sp

@@ -1,37 +1,44 @@
 Suctrak conversion energy and sleep current
-* Written by scripts/make_benches.py from its scan schedule; change the script, not this deck.
 
 .param vdd=1.2 vref=1.0
 
+* SCHEDULE
+* Two scans of equal pads. The second conversion is the one of a pad pair that has not changed,
+* and its charge is taken from 0.5 us before its scan edge to 2.5 us after the scan falls.
+* Sleep current is the mean over the last 19 us, long after every node has settled.
+.param scan1=1u scan2=24u scan_high=20u
+.param window_start={scan2 - 0.5u} window_stop={scan2 + scan_high + 2.5u}
+.param sleep_start={scan2 + scan_high + 10u} stop={scan2 + scan_high + 30u}
+.csparam scan2={scan2}
+.csparam window_start={window_start} window_stop={window_stop}
+.csparam sleep_start={sleep_start} sleep_stop={stop - 1u}
+
 * CONTROL
-Vscan scan_source 0 pwl(0 0 1.0000u 0 1.0010u {vdd} 21.0000u {vdd} 21.0010u 0 24.0000u 0 24.0010u {vdd} 44.0000u {vdd} 44.0010u 0)
+Vscan scan_source 0 pwl(0 0 {scan1} 0 {scan1 + 1n} {vdd} {scan1 + scan_high} {vdd} {scan1 + scan_high + 1n} 0
++ {scan2} 0 {scan2 + 1n} {vdd} {scan2 + scan_high} {vdd} {scan2 + scan_high + 1n} 0)
 Vrst rst_source 0 pwl(0 {vdd} 100n {vdd} 101n 0 300n 0 301n {vdd})
 
 * SENSORS
-* Each sensor is 5 pF plus capacitors that ideal switches connect while the pads are grounded.
-Cbase1 s1 0 5p
-Cbase2 s2 0 5p
-Sp1l0 s1 np1l0 gp1l0 0 sensor_switch
-Cp1l0 np1l0 0 4.2p
-Vp1l0 gp1l0 0 dc 1
-Sp2l0 s2 np2l0 gp2l0 0 sensor_switch
-Cp2l0 np2l0 0 4.2p
-Vp2l0 gp2l0 0 dc 1
+* 9.2 pF each, the finger's 0.5 pF on top
+C1 s1 0 9.2p
+C2 s2 0 9.2p
 
 Vquiet finger_cm 0 0
 
 .include fixture.sp
 
+.tran 10n {stop} 0 2n
+
 .control
 save i(vsupply) i(vreference) done v(vdd_source) v(vref_source)
-tran 10n 74.0000u 0 100n
-meas tran charge_vdd integ i(vsupply) from=23.5000u to=46.5000u
-meas tran charge_vref integ i(vreference) from=23.5000u to=46.5000u
-meas tran idle_vdd avg i(vsupply) from=54.0000u to=73.0000u
-meas tran idle_vref avg i(vreference) from=54.0000u to=73.0000u
-meas tran conversion2_done when v(done)=0.5 rise=1 from=24.0000u
-let conversion2_us = (conversion2_done - 2.4e-05) * 1e6
-let window = 2.3e-05
+run
+meas tran charge_vdd integ i(vsupply) from=$&window_start to=$&window_stop
+meas tran charge_vref integ i(vreference) from=$&window_start to=$&window_stop
+meas tran idle_vdd avg i(vsupply) from=$&sleep_start to=$&sleep_stop
+meas tran idle_vref avg i(vreference) from=$&sleep_start to=$&sleep_stop
+meas tran conversion2_done when v(done)=0.5 rise=1 from=$&scan2
+let conversion2_us = (conversion2_done - scan2) * 1e6
+let window = window_stop - window_start
 let vdd_volts = mean(v(vdd_source))
 let vref_volts = mean(v(vref_source))
 let sleep_vdd_na = -idle_vdd * 1e9

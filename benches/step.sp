@@ -1,68 +1,40 @@
 Suctrak response to a 3 pF differential step
-* Written by scripts/make_benches.py from its scan schedule; change the script, not this deck.
 
 .param vdd=1.2 vref=1.0
 
+* SCHEDULE
+* The sensors change 1.5 us after the first scan ends, while the pads are held at ground.
+.param first=1u scan_high=20u scan_low=3u period={scan_high + scan_low}
+.param change={first + scan_high + 1.5u}
+.param stop={first + period + scan_high + 2u}
+
+* SENSOR CAPACITANCE OF EACH SCAN IN PF
+* The pad difference steps from -1.5 pF to +1.5 pF at a constant pad sum of 18.4 pF, so the step is
+* centred on mid-scale and starts from a code other than the one reset leaves. The finger's 0.5 pF
+* comes on top.
+.param pad1_1=8.45 pad2_1=9.95
+.param pad1_2=9.95 pad2_2=8.45
+
 * CONTROL
-Vscan scan_source 0 pwl(0 0 1.0000u 0 1.0010u {vdd} 21.0000u {vdd} 21.0010u 0 24.0000u 0 24.0010u {vdd} 44.0000u {vdd} 44.0010u 0)
+Vscan scan_source 0 pulse(0 {vdd} {first} 1n 1n {scan_high} {period})
 Vrst rst_source 0 pwl(0 {vdd} 100n {vdd} 101n 0 300n 0 301n {vdd})
 
 * SENSORS
-* Each sensor is 5 pF plus capacitors that ideal switches connect while the pads are grounded.
-Cbase1 s1 0 5p
-Cbase2 s2 0 5p
-Sp1l0 s1 np1l0 gp1l0 0 sensor_switch
-Cp1l0 np1l0 0 4.2p
-Vp1l0 gp1l0 0 dc 1
-Sp1l1 s1 np1l1 gp1l1 0 sensor_switch
-Cp1l1 np1l1 0 1.5p
-Vp1l1 gp1l1 0 pwl(0.0000u 0 22.5000u 0 22.5100u 1)
-Sp2l0 s2 np2l0 gp2l0 0 sensor_switch
-Cp2l0 np2l0 0 2.7p
-Vp2l0 gp2l0 0 dc 1
-Sp2l1 s2 np2l1 gp2l1 0 sensor_switch
-Cp2l1 np2l1 0 1.5p
-Vp2l1 gp2l1 0 pwl(0.0000u 1 22.5000u 1 22.5100u 0)
+* An ideal switch connects each scan's pair of sensor capacitors for that scan.
+Vwindow1 window1 0 pulse(1 0 {change} 10n 10n 1 2)
+S1_1 s1 sensor1_1 window1 0 sensor_switch
+S2_1 s2 sensor2_1 window1 0 sensor_switch
+C1_1 sensor1_1 0 {pad1_1 * 1p}
+C2_1 sensor2_1 0 {pad2_1 * 1p}
+Vwindow2 window2 0 pulse(0 1 {change} 10n 10n 1 2)
+S1_2 s1 sensor1_2 window2 0 sensor_switch
+S2_2 s2 sensor2_2 window2 0 sensor_switch
+C1_2 sensor1_2 0 {pad1_2 * 1p}
+C2_2 sensor2_2 0 {pad2_2 * 1p}
 
 Vquiet finger_cm 0 0
 
 .include fixture.sp
-
-.control
-save scan done overrun coarse_3 coarse_2 coarse_1 coarse_0 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0 pad1 pad2 xdut.reset xdut.pull xdut.c1_3 xdut.c1_2 xdut.c1_1 xdut.c1_0 xdut.c2_3 xdut.c2_2 xdut.c2_1 xdut.c2_0 xdut.f1_5 xdut.f1_4 xdut.f1_3 xdut.f1_2 xdut.f1_1 xdut.f1_0 xdut.f2_5 xdut.f2_4 xdut.f2_3 xdut.f2_2 xdut.f2_1 xdut.f2_0 xdut.xfront.zbot1 xdut.xfront.zbot2 i(vmeter_cz1) i(vmeter_pad1) i(vmeter_comp) i(vmeter_fine_top1) i(vmeter_fine_f10) i(vmeter_coarse_top1)
-tran 10n 46.0000u 0 100n
-
-* METERS
-meas tran meter_cz_base integ i(vmeter_cz1) from=100n to=200n
-meas tran meter_cz_step integ i(vmeter_cz1) from=200n to=300n
-let meter_cz_ff = abs(meter_cz_step - meter_cz_base) / 0.05 * 1e15
-meas tran meter_pad_base integ i(vmeter_pad1) from=100n to=200n
-meas tran meter_pad_step integ i(vmeter_pad1) from=200n to=300n
-let meter_pad_ff = abs(meter_pad_step - meter_pad_base) / 0.05 * 1e15
-meas tran meter_comparator_base integ i(vmeter_comp) from=100n to=200n
-meas tran meter_comparator_step integ i(vmeter_comp) from=200n to=300n
-let meter_comparator_ff = abs(meter_comparator_step - meter_comparator_base) / 0.05 * 1e15
-meas tran meter_fine_base integ i(vmeter_fine_top1) from=100n to=200n
-meas tran meter_fine_step integ i(vmeter_fine_top1) from=200n to=300n
-let meter_fine_ff = abs(meter_fine_step - meter_fine_base) / 0.05 * 1e15
-meas tran meter_unit_base integ i(vmeter_fine_f10) from=100n to=200n
-meas tran meter_unit_step integ i(vmeter_fine_f10) from=200n to=300n
-let meter_unit_ff = abs(meter_unit_step - meter_unit_base) / 0.05 * 1e15
-meas tran meter_coarse_base integ i(vmeter_coarse_top1) from=100n to=200n
-meas tran meter_coarse_step integ i(vmeter_coarse_top1) from=200n to=300n
-let meter_coarse_ff = abs(meter_coarse_step - meter_coarse_base) / 0.05 * 1e15
-print meter_cz_ff meter_pad_ff meter_comparator_ff meter_fine_ff meter_unit_ff meter_coarse_ff
-
-* The lowest pad voltage is taken after reset, because the logic is unknown at power-up.
-meas tran pad1_min min v(pad1) from=0.5u
-meas tran pad2_min min v(pad2) from=0.5u
-let pad_min_mv = min(pad1_min, pad2_min) * 1000
-print pad_min_mv
-let plates = v(xdut.c1_3) + v(xdut.c1_2) + v(xdut.c1_1) + v(xdut.c1_0) + v(xdut.c2_3) + v(xdut.c2_2) + v(xdut.c2_1) + v(xdut.c2_0) + v(xdut.f1_5) + v(xdut.f1_4) + v(xdut.f1_3) + v(xdut.f1_2) + v(xdut.f1_1) + v(xdut.f1_0) + v(xdut.f2_5) + v(xdut.f2_4) + v(xdut.f2_3) + v(xdut.f2_2) + v(xdut.f2_1) + v(xdut.f2_0) + v(xdut.xfront.zbot1) + v(xdut.xfront.zbot2)
-linearize scan done overrun coarse_3 coarse_2 coarse_1 coarse_0 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0 xdut.reset xdut.pull plates
-set wr_singlescale
-set wr_vecnames
-wrdata conversions.dat scan done overrun coarse_3 coarse_2 coarse_1 coarse_0 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0 xdut.reset xdut.pull plates
-.endc
+.include conversion_run.sp
 
 .end

@@ -1,80 +1,76 @@
 Suctrak tracking sequence
-* Written by scripts/make_benches.py from its scan schedule; change the script, not this deck.
 
 .param vdd=1.2 vref=1.0
 
+* SCHEDULE
+* A sensor changes 1.5 us after the scan before it ends, while the pads are held at ground.
+.param first=1u scan_high=20u scan_low=3u period={scan_high + scan_low}
+.param change={first + scan_high + 1.5u}
+.param stop={first + 7*period + scan_high + 2u}
+
+* SENSOR CAPACITANCE OF EACH SCAN IN PF
+* Equal pads at mid-scale, then the common-mode ends (a large and a small pad sum) with the code held.
+* Then a difference held at coarse 9 over three scans, a step of one coarse LSB up to coarse 10, where
+* coarse bits 1 and 2 both change, and back. The finger's 0.5 pF comes on top.
+.param pad1_1=9.2 pad2_1=9.2
+.param pad1_2=14.6 pad2_2=14.6
+.param pad1_3=5 pad2_3=5
+.param pad1_4=9.771 pad2_4=8.629
+.param pad1_5=9.771 pad2_5=8.629
+.param pad1_6=9.771 pad2_6=8.629
+.param pad1_7=10.448 pad2_7=7.952
+.param pad1_8=9.771 pad2_8=8.629
+
 * CONTROL
-Vscan scan_source 0 pwl(0 0 1.0000u 0 1.0010u {vdd} 21.0000u {vdd} 21.0010u 0 24.0000u 0 24.0010u {vdd} 44.0000u {vdd} 44.0010u 0 47.0000u 0 47.0010u {vdd} 67.0000u {vdd} 67.0010u 0 70.0000u 0 70.0010u {vdd} 90.0000u {vdd} 90.0010u 0 93.0000u 0 93.0010u {vdd} 113.0000u {vdd} 113.0010u 0 116.0000u 0 116.0010u {vdd} 136.0000u {vdd} 136.0010u 0 139.0000u 0 139.0010u {vdd} 159.0000u {vdd} 159.0010u 0 162.0000u 0 162.0010u {vdd} 182.0000u {vdd} 182.0010u 0)
+Vscan scan_source 0 pulse(0 {vdd} {first} 1n 1n {scan_high} {period})
 Vrst rst_source 0 pwl(0 {vdd} 100n {vdd} 101n 0 300n 0 301n {vdd})
 
 * SENSORS
-* Each sensor is 5 pF plus capacitors that ideal switches connect while the pads are grounded.
-Cbase1 s1 0 5p
-Cbase2 s2 0 5p
-Sp1l0 s1 np1l0 gp1l0 0 sensor_switch
-Cp1l0 np1l0 0 4.2p
-Vp1l0 gp1l0 0 pwl(0.0000u 1 45.5000u 1 45.5100u 0 68.5000u 0 68.5100u 1)
-Sp1l1 s1 np1l1 gp1l1 0 sensor_switch
-Cp1l1 np1l1 0 0.571p
-Vp1l1 gp1l1 0 pwl(0.0000u 0 22.5000u 0 22.5100u 1 45.5000u 1 45.5100u 0 68.5000u 0 68.5100u 1)
-Sp1l2 s1 np1l2 gp1l2 0 sensor_switch
-Cp1l2 np1l2 0 0.677p
-Vp1l2 gp1l2 0 pwl(0.0000u 0 22.5000u 0 22.5100u 1 45.5000u 1 45.5100u 0 137.5000u 0 137.5100u 1 160.5000u 1 160.5100u 0)
-Sp1l3 s1 np1l3 gp1l3 0 sensor_switch
-Cp1l3 np1l3 0 4.152p
-Vp1l3 gp1l3 0 pwl(0.0000u 0 22.5000u 0 22.5100u 1 45.5000u 1 45.5100u 0)
-Sp2l0 s2 np2l0 gp2l0 0 sensor_switch
-Cp2l0 np2l0 0 2.952p
-Vp2l0 gp2l0 0 pwl(0.0000u 1 45.5000u 1 45.5100u 0 68.5000u 0 68.5100u 1)
-Sp2l1 s2 np2l1 gp2l1 0 sensor_switch
-Cp2l1 np2l1 0 0.677p
-Vp2l1 gp2l1 0 pwl(0.0000u 1 45.5000u 1 45.5100u 0 68.5000u 0 68.5100u 1 137.5000u 1 137.5100u 0 160.5000u 0 160.5100u 1)
-Sp2l2 s2 np2l2 gp2l2 0 sensor_switch
-Cp2l2 np2l2 0 0.571p
-Vp2l2 gp2l2 0 pwl(0.0000u 1 45.5000u 1 45.5100u 0)
-Sp2l3 s2 np2l3 gp2l3 0 sensor_switch
-Cp2l3 np2l3 0 5.4p
-Vp2l3 gp2l3 0 pwl(0.0000u 0 22.5000u 0 22.5100u 1 45.5000u 1 45.5100u 0)
+* An ideal switch connects each scan's pair of sensor capacitors for that scan.
+Vwindow1 window1 0 pulse(1 0 {change} 10n 10n 1 2)
+S1_1 s1 sensor1_1 window1 0 sensor_switch
+S2_1 s2 sensor2_1 window1 0 sensor_switch
+C1_1 sensor1_1 0 {pad1_1 * 1p}
+C2_1 sensor2_1 0 {pad2_1 * 1p}
+Vwindow2 window2 0 pulse(0 1 {change} 10n 10n {period - 10n} 2)
+S1_2 s1 sensor1_2 window2 0 sensor_switch
+S2_2 s2 sensor2_2 window2 0 sensor_switch
+C1_2 sensor1_2 0 {pad1_2 * 1p}
+C2_2 sensor2_2 0 {pad2_2 * 1p}
+Vwindow3 window3 0 pulse(0 1 {change + 1*period} 10n 10n {period - 10n} 2)
+S1_3 s1 sensor1_3 window3 0 sensor_switch
+S2_3 s2 sensor2_3 window3 0 sensor_switch
+C1_3 sensor1_3 0 {pad1_3 * 1p}
+C2_3 sensor2_3 0 {pad2_3 * 1p}
+Vwindow4 window4 0 pulse(0 1 {change + 2*period} 10n 10n {period - 10n} 2)
+S1_4 s1 sensor1_4 window4 0 sensor_switch
+S2_4 s2 sensor2_4 window4 0 sensor_switch
+C1_4 sensor1_4 0 {pad1_4 * 1p}
+C2_4 sensor2_4 0 {pad2_4 * 1p}
+Vwindow5 window5 0 pulse(0 1 {change + 3*period} 10n 10n {period - 10n} 2)
+S1_5 s1 sensor1_5 window5 0 sensor_switch
+S2_5 s2 sensor2_5 window5 0 sensor_switch
+C1_5 sensor1_5 0 {pad1_5 * 1p}
+C2_5 sensor2_5 0 {pad2_5 * 1p}
+Vwindow6 window6 0 pulse(0 1 {change + 4*period} 10n 10n {period - 10n} 2)
+S1_6 s1 sensor1_6 window6 0 sensor_switch
+S2_6 s2 sensor2_6 window6 0 sensor_switch
+C1_6 sensor1_6 0 {pad1_6 * 1p}
+C2_6 sensor2_6 0 {pad2_6 * 1p}
+Vwindow7 window7 0 pulse(0 1 {change + 5*period} 10n 10n {period - 10n} 2)
+S1_7 s1 sensor1_7 window7 0 sensor_switch
+S2_7 s2 sensor2_7 window7 0 sensor_switch
+C1_7 sensor1_7 0 {pad1_7 * 1p}
+C2_7 sensor2_7 0 {pad2_7 * 1p}
+Vwindow8 window8 0 pulse(0 1 {change + 6*period} 10n 10n 1 2)
+S1_8 s1 sensor1_8 window8 0 sensor_switch
+S2_8 s2 sensor2_8 window8 0 sensor_switch
+C1_8 sensor1_8 0 {pad1_8 * 1p}
+C2_8 sensor2_8 0 {pad2_8 * 1p}
 
 Vquiet finger_cm 0 0
 
 .include fixture.sp
-
-.control
-save scan done overrun coarse_3 coarse_2 coarse_1 coarse_0 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0 pad1 pad2 xdut.reset xdut.pull xdut.c1_3 xdut.c1_2 xdut.c1_1 xdut.c1_0 xdut.c2_3 xdut.c2_2 xdut.c2_1 xdut.c2_0 xdut.f1_5 xdut.f1_4 xdut.f1_3 xdut.f1_2 xdut.f1_1 xdut.f1_0 xdut.f2_5 xdut.f2_4 xdut.f2_3 xdut.f2_2 xdut.f2_1 xdut.f2_0 xdut.xfront.zbot1 xdut.xfront.zbot2 i(vmeter_cz1) i(vmeter_pad1) i(vmeter_comp) i(vmeter_fine_top1) i(vmeter_fine_f10) i(vmeter_coarse_top1)
-tran 10n 184.0000u 0 100n
-
-* METERS
-meas tran meter_cz_base integ i(vmeter_cz1) from=100n to=200n
-meas tran meter_cz_step integ i(vmeter_cz1) from=200n to=300n
-let meter_cz_ff = abs(meter_cz_step - meter_cz_base) / 0.05 * 1e15
-meas tran meter_pad_base integ i(vmeter_pad1) from=100n to=200n
-meas tran meter_pad_step integ i(vmeter_pad1) from=200n to=300n
-let meter_pad_ff = abs(meter_pad_step - meter_pad_base) / 0.05 * 1e15
-meas tran meter_comparator_base integ i(vmeter_comp) from=100n to=200n
-meas tran meter_comparator_step integ i(vmeter_comp) from=200n to=300n
-let meter_comparator_ff = abs(meter_comparator_step - meter_comparator_base) / 0.05 * 1e15
-meas tran meter_fine_base integ i(vmeter_fine_top1) from=100n to=200n
-meas tran meter_fine_step integ i(vmeter_fine_top1) from=200n to=300n
-let meter_fine_ff = abs(meter_fine_step - meter_fine_base) / 0.05 * 1e15
-meas tran meter_unit_base integ i(vmeter_fine_f10) from=100n to=200n
-meas tran meter_unit_step integ i(vmeter_fine_f10) from=200n to=300n
-let meter_unit_ff = abs(meter_unit_step - meter_unit_base) / 0.05 * 1e15
-meas tran meter_coarse_base integ i(vmeter_coarse_top1) from=100n to=200n
-meas tran meter_coarse_step integ i(vmeter_coarse_top1) from=200n to=300n
-let meter_coarse_ff = abs(meter_coarse_step - meter_coarse_base) / 0.05 * 1e15
-print meter_cz_ff meter_pad_ff meter_comparator_ff meter_fine_ff meter_unit_ff meter_coarse_ff
-
-* The lowest pad voltage is taken after reset, because the logic is unknown at power-up.
-meas tran pad1_min min v(pad1) from=0.5u
-meas tran pad2_min min v(pad2) from=0.5u
-let pad_min_mv = min(pad1_min, pad2_min) * 1000
-print pad_min_mv
-let plates = v(xdut.c1_3) + v(xdut.c1_2) + v(xdut.c1_1) + v(xdut.c1_0) + v(xdut.c2_3) + v(xdut.c2_2) + v(xdut.c2_1) + v(xdut.c2_0) + v(xdut.f1_5) + v(xdut.f1_4) + v(xdut.f1_3) + v(xdut.f1_2) + v(xdut.f1_1) + v(xdut.f1_0) + v(xdut.f2_5) + v(xdut.f2_4) + v(xdut.f2_3) + v(xdut.f2_2) + v(xdut.f2_1) + v(xdut.f2_0) + v(xdut.xfront.zbot1) + v(xdut.xfront.zbot2)
-linearize scan done overrun coarse_3 coarse_2 coarse_1 coarse_0 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0 xdut.reset xdut.pull plates
-set wr_singlescale
-set wr_vecnames
-wrdata conversions.dat scan done overrun coarse_3 coarse_2 coarse_1 coarse_0 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0 xdut.reset xdut.pull plates
-.endc
+.include conversion_run.sp
 
 .end

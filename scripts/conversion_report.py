@@ -85,39 +85,34 @@ def deck_text(deck):
 
 
 def read_sensors(deck):
-    """The sensor capacitance of each pad against time, from the deck's fixed and switched capacitors."""
-    text = deck_text(deck)
-    fixed = {"s1": 0.0, "s2": 0.0}
-    # The finger's coupling capacitor sits on the sensor too, so it counts as sensor capacitance.
-    for node, value in re.findall(r"(?im)^cfinger\d\s+\S+\s+(s[12])\s+(\S+)", text):
-        fixed[node] += number(value)
-    for node, value in re.findall(r"(?im)^cbase\d\s+(s[12])\s+0\s+(\S+)", text):
-        fixed[node] += number(value)
-    switched = []
-    for name, node in re.findall(r"(?im)^s(\w+)\s+(s[12])\s+n\1\s+g\1\s", text):
-        value = re.search(rf"(?im)^c{name}\s+n{name}\s+0\s+(\S+)", text)
-        control = re.search(rf"(?im)^v{name}\s+g{name}\s+0\s+(?:pwl\(([^)]*)\)|dc\s+(\S+))\s*$", text)
-        if not value or not control:
-            raise BenchError(f"the switched capacitor {name} has no capacitor or no control source")
-        if control[1] is not None:
-            words = control[1].split()
-            points = [(number(words[k]), number(words[k + 1])) for k in range(0, len(words) - 1, 2)]
-        else:
-            points = [(0.0, number(control[2]))]
-        switched.append((node, number(value[1]), points))
-    if fixed["s1"] <= 0 or fixed["s2"] <= 0:
-        raise BenchError(f"{deck} defines no sensor capacitors")
+    """The sensor capacitance of each pad in each scan (farads), from the deck's pad parameters.
 
-    def at(time):
-        total = dict(fixed)
-        for node, value, points in switched:
-            level = points[0][1]
-            for when, volts in points:
-                if when <= time:
-                    level = volts
-            if level > 0.5:
-                total[node] += value
-        return total["s1"], total["s2"]
+    A deck gives pad1_K and pad2_K in pF for scan K, or pad1 and pad2 for every scan. The finger's
+    coupling capacitor sits on the sensor too, so it counts as sensor capacitance.
+    """
+    text = deck_text(deck)
+    finger = {"s1": 0.0, "s2": 0.0}
+    for node, value in re.findall(r"(?im)^cfinger\d\s+\S+\s+(s[12])\s+(\S+)", text):
+        finger[node] += number(value)
+    pads = {}
+    for line in re.findall(r"(?im)^\.param\s+(.*)$", text):
+        for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
+            if re.fullmatch(r"pad[12](_\d+)?", name.lower()):
+                try:
+                    pads[name.lower()] = float(value) * 1e-12
+                except ValueError:
+                    raise BenchError(f"the pad parameter {name} is {value!r}, not a number of pF") from None
+    if not pads:
+        raise BenchError(f"{deck} gives no pad parameters")
+
+    def at(scan):
+        values = []
+        for pad in ("pad1", "pad2"):
+            value = pads.get(f"{pad}_{scan}", pads.get(pad))
+            if value is None:
+                raise BenchError(f"{deck} gives no {pad} capacitance for scan {scan}")
+            values.append(value + finger["s" + pad[-1]])
+        return tuple(values)
 
     return at
 
@@ -210,7 +205,7 @@ def table_of(records, meters, sensors, out):
     """Print a line a conversion and add its balance code and error to each record."""
     print("scan  start_us  sensor1_pf  sensor2_pf  ended    time_us  code  balance  error_lsb", file=out)
     for record in records:
-        record["sensors"] = sensors((record["start"] + record["stop"]) / 2)
+        record["sensors"] = sensors(record["scan"])
         record["balance"] = balance_code(*record["sensors"], meters)
         record["error"] = None if record["code"] is None else record["code"] - record["balance"]
         record["time_us"] = None if record["end"] is None else (record["end"] - record["start"]) * 1e6

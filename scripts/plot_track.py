@@ -45,7 +45,7 @@ def main(argv=None):
     figure, (upper, lower) = plot.subplots(2, 1, figsize=(7.5, 4.8), sharex=True, height_ratios=[3, 1])
     upper.plot(times, codes, color="tab:blue", linewidth=0.8, label="code")
     for record in records:
-        balance = conversion_report.balance_code(*sensors((record["start"] + record["stop"]) / 2), meters)
+        balance = conversion_report.balance_code(*sensors(record["scan"]), meters)
         upper.hlines(balance, record["start"] * 1e6, record["stop"] * 1e6, color="tab:orange", linewidth=1.2,
                      label="balance code" if record["scan"] == 1 else None)
         if record["end"] is not None:

@@ -47,7 +47,7 @@ def waveform(scans):
 
 
 def constant(cs1, cs2):
-    return lambda time: (cs1, cs2)
+    return lambda scan: (cs1, cs2)
 
 
 # CHARGE BALANCE
@@ -108,8 +108,8 @@ def test_coarse_time_takes_the_slower_step_in_either_order():
                           (47e-6, 20e-6, 47e-6 + second, "done", 272)])
         step = 0.675e-12
 
-        def sensors(time):
-            return (9.7e-12 + step, 9.7e-12 - step) if 23e-6 < time < 46e-6 else (9.7e-12, 9.7e-12)
+        def sensors(scan):
+            return (9.7e-12 + step, 9.7e-12 - step) if scan == 2 else (9.7e-12, 9.7e-12)
 
         out = io.StringIO()
         conversion_report.report_track(table, METERS, sensors, VDD, 1.0, out)
@@ -153,13 +153,27 @@ def test_missing_file_and_meters_fail(tmp_path):
         conversion_report.read_meters("meter_cz_ff = 9.2e+03\n")
 
 
-def test_sensors_follow_the_switches(tmp_path):
+def test_sensors_follow_the_scan_parameters(tmp_path):
     deck = tmp_path / "track.sp"
-    deck.write_text("Track\nCbase1 s1 0 5p\nCbase2 s2 0 5p\nCfinger1 finger1 s1 0.5p\nCfinger2 finger2 s2 0.5p\n"
-                    "Sa1 s1 na1 ga1 0 sensor_switch\nCa1 na1 0 4.2p\nVa1 ga1 0 pwl(0 0 10u 0 10.01u 1)\n")
+    deck.write_text("Track\n.param vdd=1.2 first=1u\n.param pad1_1=9.2 pad2_1=9.2\n.param pad1_2=10.7 pad2_2=7.7\n"
+                    "Cfinger1 finger1 s1 0.5p\nCfinger2 finger2 s2 0.5p\n")
     sensors = conversion_report.read_sensors(deck)
-    assert sensors(5e-6) == pytest.approx((5.5e-12, 5.5e-12))
-    assert sensors(20e-6) == pytest.approx((9.7e-12, 5.5e-12))
+    assert sensors(1) == pytest.approx((9.7e-12, 9.7e-12))
+    assert sensors(2) == pytest.approx((11.2e-12, 8.2e-12))
+    with pytest.raises(conversion_report.BenchError, match="scan 3"):
+        sensors(3)
+
+
+def test_sensors_for_every_scan_and_a_garbled_value(tmp_path):
+    deck = tmp_path / "interferer.sp"
+    deck.write_text("Interferer\n.param pad1=9.2 pad2=9.384\nCfinger1 finger1 s1 0.5p\nCfinger2 finger2 s2 0.5p\n")
+    assert conversion_report.read_sensors(deck)(5) == pytest.approx((9.7e-12, 9.884e-12))
+    deck.write_text("Interferer\n.param pad1=9.2p pad2=9.384\n")
+    with pytest.raises(conversion_report.BenchError, match="not a number"):
+        conversion_report.read_sensors(deck)
+    deck.write_text("Interferer\n.param vdd=1.2\n")
+    with pytest.raises(conversion_report.BenchError, match="no pad parameters"):
+        conversion_report.read_sensors(deck)
 
 
 def test_main_without_supply_fails(tmp_path, capsys):
@@ -173,8 +187,8 @@ def test_step_error_against_its_lsb():
     moved = round(2 * step / size)
     table = waveform([(1e-6, 20e-6, 2e-6, "done", 272), (24e-6, 20e-6, 34e-6, "done", 272 + moved)])
 
-    def sensors(time):
-        return (9.7e-12 + step, 9.7e-12 - step) if time > 23e-6 else (9.7e-12, 9.7e-12)
+    def sensors(scan):
+        return (9.7e-12 + step, 9.7e-12 - step) if scan > 1 else (9.7e-12, 9.7e-12)
 
     out = io.StringIO()
     conversion_report.report_step(table, METERS, sensors, VDD, 1.0, out)
@@ -189,8 +203,8 @@ def test_step_with_swapped_sign_is_far_off():
     step = 1.5e-12
     table = waveform([(1e-6, 20e-6, 2e-6, "done", 272), (24e-6, 20e-6, 34e-6, "done", 272 - 71)])
 
-    def sensors(time):
-        return (9.7e-12 + step, 9.7e-12 - step) if time > 23e-6 else (9.7e-12, 9.7e-12)
+    def sensors(scan):
+        return (9.7e-12 + step, 9.7e-12 - step) if scan > 1 else (9.7e-12, 9.7e-12)
 
     out = io.StringIO()
     conversion_report.report_step(table, METERS, sensors, VDD, 1.0, out)

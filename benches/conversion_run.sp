@@ -1,0 +1,54 @@
+* CONVERTER RUN
+* Shared by the track, step and interferer benches, each of which sets stop. The 2 ns step ceiling
+* keeps the solver from taking a slow trip or a source corner in one long step, the failure that
+* ngspice 45 cannot retry from (design notes, Transient runs).
+.tran 10n {stop} 0 2n
+
+.control
+save scan done overrun coarse_3 coarse_2 coarse_1 coarse_0 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0
++ pad1 pad2 xdut.reset xdut.pull
++ xdut.c1_3 xdut.c1_2 xdut.c1_1 xdut.c1_0 xdut.c2_3 xdut.c2_2 xdut.c2_1 xdut.c2_0
++ xdut.f1_5 xdut.f1_4 xdut.f1_3 xdut.f1_2 xdut.f1_1 xdut.f1_0 xdut.f2_5 xdut.f2_4 xdut.f2_3 xdut.f2_2 xdut.f2_1 xdut.f2_0
++ xdut.xfront.zbot1 xdut.xfront.zbot2
++ i(vmeter_cz1) i(vmeter_pad1) i(vmeter_comp) i(vmeter_fine_top1) i(vmeter_fine_f10) i(vmeter_coarse_top1)
+run
+
+* METERS
+* The meters are read before linearize, which leaves a new plot without their currents.
+meas tran meter_cz_base integ i(vmeter_cz1) from=100n to=200n
+meas tran meter_cz_step integ i(vmeter_cz1) from=200n to=300n
+meas tran meter_pad_base integ i(vmeter_pad1) from=100n to=200n
+meas tran meter_pad_step integ i(vmeter_pad1) from=200n to=300n
+meas tran meter_comparator_base integ i(vmeter_comp) from=100n to=200n
+meas tran meter_comparator_step integ i(vmeter_comp) from=200n to=300n
+meas tran meter_fine_base integ i(vmeter_fine_top1) from=100n to=200n
+meas tran meter_fine_step integ i(vmeter_fine_top1) from=200n to=300n
+meas tran meter_unit_base integ i(vmeter_fine_f10) from=100n to=200n
+meas tran meter_unit_step integ i(vmeter_fine_f10) from=200n to=300n
+meas tran meter_coarse_base integ i(vmeter_coarse_top1) from=100n to=200n
+meas tran meter_coarse_step integ i(vmeter_coarse_top1) from=200n to=300n
+let meter_cz_ff = abs(meter_cz_step - meter_cz_base) / 0.05 * 1e15
+let meter_pad_ff = abs(meter_pad_step - meter_pad_base) / 0.05 * 1e15
+let meter_comparator_ff = abs(meter_comparator_step - meter_comparator_base) / 0.05 * 1e15
+let meter_fine_ff = abs(meter_fine_step - meter_fine_base) / 0.05 * 1e15
+let meter_unit_ff = abs(meter_unit_step - meter_unit_base) / 0.05 * 1e15
+let meter_coarse_ff = abs(meter_coarse_step - meter_coarse_base) / 0.05 * 1e15
+print meter_cz_ff meter_pad_ff meter_comparator_ff meter_fine_ff meter_unit_ff meter_coarse_ff
+
+* PAD EXCURSION
+* Taken after reset, because the logic is unknown at power-up.
+meas tran pad1_min min v(pad1) from=0.5u
+meas tran pad2_min min v(pad2) from=0.5u
+let pad_min_mv = min(pad1_min, pad2_min) * 1000
+print pad_min_mv
+
+* WAVEFORMS
+set wr_singlescale
+set wr_vecnames
+let plates = v(xdut.c1_3) + v(xdut.c1_2) + v(xdut.c1_1) + v(xdut.c1_0) + v(xdut.c2_3) + v(xdut.c2_2)
++ + v(xdut.c2_1) + v(xdut.c2_0) + v(xdut.f1_5) + v(xdut.f1_4) + v(xdut.f1_3) + v(xdut.f1_2) + v(xdut.f1_1)
++ + v(xdut.f1_0) + v(xdut.f2_5) + v(xdut.f2_4) + v(xdut.f2_3) + v(xdut.f2_2) + v(xdut.f2_1) + v(xdut.f2_0)
++ + v(xdut.xfront.zbot1) + v(xdut.xfront.zbot2)
+linearize scan done overrun coarse_3 coarse_2 coarse_1 coarse_0 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0 xdut.reset xdut.pull plates pad1 pad2
+wrdata conversions.dat scan done overrun coarse_3 coarse_2 coarse_1 coarse_0 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0 xdut.reset xdut.pull plates pad1 pad2
+.endc
