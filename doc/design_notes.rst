@@ -42,25 +42,28 @@ The meters read nothing
 Transient runs
 --------------
 
-Timestep too small a few comparisons into a run (open)
-   Symptom: with second-order Gear integration at reltol 1e-4 the whole circuit stops with
-   "Timestep too small ... cause unrecorded" a few comparisons into the second or a later
-   conversion of every converter bench, and at some corners in the first. Where it was traced, it
-   came while the detector of delay_settle tripped, before any logic event, and it moves from scan
-   to scan with any change of the circuit or the options.
-   Tried, each failing again on the step or power bench: trapezoidal integration, a 10 ns step
-   ceiling, 50 Newton iterations a point, abstol 0.1 nA, gmin 10 pS, chgtol 1e-13 C, the kit MIMs
-   instanced as their bare cmim_core model, the KLU solver, a further 1 ns delay inside the
-   co-simulated logic, a plain inverter detector in delay_settle, and shorter load devices in its
-   present detector. Backward Euler (maxord 1) ran the power bench through and passed the points
-   where the step bench failed, but at about 3,000 time points and 50 s of CPU time a comparison,
-   so the track bench would take more than an hour a corner.
-   Status: the cause is not found. The converter rows stay unmeasured and pending, and the next
-   step is a reduced case (the settling delay, the comparator and the co-simulated logic alone)
-   that reproduces the failure.
-   The logic's outputs now change 1 ns after its inputs, about a routed gate's delay, because at
-   10 ps Icarus ran ahead of the solver after a rejected time point ("XSPICE time is behind
-   vtime"). That change did not remove the failure above.
+Timestep too small a few comparisons into a run
+   Symptom: with second-order Gear integration at reltol 1e-4 and xtrtol 7 every converter bench
+   stopped with "Timestep too small ... cause unrecorded" a few comparisons into a later
+   conversion, and the stop moved with any small change of the circuit or the options.
+   Cause: a defect of ngspice 45. After a time point's Newton iteration fails, ngspice retries
+   from the last divergent iterate, and the PSP transistors loaded through OSDI start every retry
+   from that vector, so one failed attempt poisons every retry until the step reaches its floor.
+   "cause unrecorded" is a NaN in the convergence check, not truncation error. The first failure
+   comes from an ordinary event that the solver takes in one long step: the delay_settle detector
+   tripping on its slow ramp after the step has grown to about 10 ns, the comparator regenerating
+   from nearly zero difference when it fired between two grounded pads, and the first step after a
+   source corner. ngspice raises any itl4 below 100 to 100, so fewer iterations a point change
+   nothing.
+   Reduced case: tests/cases/comparator_metastable.sp clocks the comparator alone 200 times with
+   both inputs at 3.10 mV. With xtrtol 7 and a 100 ns step ceiling it stops at 15.35 us, on its
+   154th clock. xtrtol 2 alone stops at the same point. With the options below and a 2 ns ceiling it
+   runs through all 200 clocks. The unit tests run both cases.
+   Fix: every run uses ``method=gear reltol=1e-4 xtrtol=2 abstol=1e-10``, and every converter deck
+   caps the step at 2 ns. The design removes the events that failed first, so that a pass does not
+   depend on where the steps happen to fall. The comparator is clocked only while the plates are
+   pulled (a kit AND gate of the settling delay's output and pull), and delay_settle trips with a
+   regenerative edge. reltol stays at 1e-4.
 
 Timestep too small at a scan edge
    Cause: the finger-noise source steps every few hundred nanoseconds, and a step that fell at the
@@ -70,7 +73,8 @@ Timestep too small at a scan edge
 Runs took ten times longer than the circuit needs
    Cause: ngspice cuts the truncation tolerance to 1 for the whole circuit once it holds an
    XSPICE device, and with a 10 ns print step it also caps every time step at 10 ns.
-   Fix: ``xtrtol=7`` restores the usual tolerance and every transient gives a 100 ns step ceiling.
+   Fix: xtrtol sets the tolerance back. It is 2 now, not 7, for the reason above, and the 2 ns
+   step ceiling of the converter decks sets the run time instead.
 
 The solver decided the comparator
    Cause: at the default reltol of 1e-3 the node voltages converge only to about 0.5 mV at the pad
