@@ -39,7 +39,7 @@ Xsho_load sho_load out_short vdd_io 0 sg13g2_buf_1
 XCW3 out_short 0 cparasitic c=5f
 
 .control
-save v(in_settle) v(out_settle) v(in_short) v(out_short) v(vdd_io) i(vset) i(vsho)
+save v(in_settle) v(out_settle) v(in_short) v(out_short) v(vdd_io) i(vset) i(vsho) v(xsettle.sense) v(xsettle.sharp) v(xsettle.done) v(xsettle.gate)
 tran 0.1n 2600n
 
 * HALF SUPPLY
@@ -76,6 +76,24 @@ meas tran settle_leak avg i(vset) from=2000n to=2600n
 meas tran short_leak avg i(vsho) from=2000n to=2600n
 meas tran settle_low max v(out_settle) from=0 to=309n
 meas tran short_low max v(out_short) from=0 to=309n
+
+* TRIP EDGES OF THE SETTLE CHAIN
+* 10 % to 90 % of the rail on the nodes inside the settle chain, on the request that starts
+* at 580 ns (the one settle_rise times). Sense has no clean 10 % crossing: it rests on the
+* diode's gate drop, 15 to 25 % of the rail, while the ramp's crowbar flows, and between
+* requests too at ss_cold. So settle_sense_edge_ns times its edge from 40 %, above that
+* plateau at every corner.
+let lo = rail * 0.1
+let mid = rail * 0.4
+let hi = rail * 0.9
+let settle_sense_te = -1
+let settle_sharp_tf = -1
+let settle_done_tr = -1
+let settle_gate_tf = -1
+meas tran settle_sense_te trig v(xsettle.sense) val=$&mid td=580n rise=1 targ v(xsettle.sense) val=$&hi td=580n rise=1
+meas tran settle_sharp_tf trig v(xsettle.sharp) val=$&hi td=580n fall=1 targ v(xsettle.sharp) val=$&lo td=580n fall=1
+meas tran settle_done_tr trig v(xsettle.done) val=$&lo td=580n rise=1 targ v(xsettle.done) val=$&hi td=580n rise=1
+meas tran settle_gate_tf trig v(xsettle.gate) val=$&hi td=580n fall=1 targ v(xsettle.gate) val=$&lo td=580n fall=1
 
 * REPORT
 let missing = 0
@@ -121,6 +139,22 @@ let settle_leak_na = -settle_leak * 1e9
 let short_leak_na = -short_leak * 1e9
 let settle_off_out_v = settle_low
 let short_off_out_v = short_low
+let settle_sense_edge_ns = -1
+let settle_sharp_fall_ns = -1
+let settle_done_rise_ns = -1
+let settle_gate_fall_ns = -1
+if settle_sense_te > 0
+  let settle_sense_edge_ns = settle_sense_te * 1e9
+end
+if settle_sharp_tf > 0
+  let settle_sharp_fall_ns = settle_sharp_tf * 1e9
+end
+if settle_done_tr > 0
+  let settle_done_rise_ns = settle_done_tr * 1e9
+end
+if settle_gate_tf > 0
+  let settle_gate_fall_ns = settle_gate_tf * 1e9
+end
 
 if missing = 0
   echo "settle_rise_ns = $&settle_rise_ns"
@@ -139,6 +173,10 @@ echo "short_switching_fc = $&short_switching_fc"
 echo "settle_leak_na = $&settle_leak_na"
 echo "short_leak_na = $&short_leak_na"
 echo "settle_off_out_v = $&settle_off_out_v"
+echo "settle_sense_edge_ns = $&settle_sense_edge_ns"
+echo "settle_sharp_fall_ns = $&settle_sharp_fall_ns"
+echo "settle_done_rise_ns = $&settle_done_rise_ns"
+echo "settle_gate_fall_ns = $&settle_gate_fall_ns"
 echo "short_off_out_v = $&short_off_out_v"
 .endc
 .end
