@@ -68,6 +68,7 @@ XMPB sense fbk vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1 ad=0.051p as=0.051p 
 XMFP fbk run vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum width, holds fbk at vdd in sleep so XMPB leaks nothing into sense
 XMBK pb sharp vdd vdd sg13_lv_pmos w=0.15u l=0.25u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 4 to 14 uA past the weak load once sharp falls; w 0.3 at L 0.13 leaked 1.4 nA at ff_hot
 XMFY na done vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 25 to 46 uA through XMAN takes the ramp to ground in 0.5 ns, so XMBN is off and the crowbar ends
+XCFB fbk vdd cap_cmim w=10u l=10u $ 150 fF slows the mirror, so the loop regenerates over several ns and the solver's 2 ns steps follow it
 XCW17 fbk vss cparasitic c=1f
 XCW18 dcut vss cparasitic c=1f
 XCW19 drun vss cparasitic c=1f
