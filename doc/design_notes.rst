@@ -62,8 +62,24 @@ Timestep too small a few comparisons into a run
    Fix: every run uses ``method=gear reltol=1e-4 xtrtol=2 abstol=1e-10``, and every converter deck
    caps the step at 2 ns. The design removes the events that failed first, so that a pass does not
    depend on where the steps happen to fall. The comparator is clocked only while the plates are
-   pulled (a kit AND gate of the settling delay's output and pull), and delay_settle trips with a
-   regenerative edge. reltol stays at 1e-4.
+   pulled (a kit AND gate of the settling delay's output and pull), and no node of delay_settle's
+   trip moves faster than the steps can follow (below). reltol stays at 1e-4.
+
+A regenerative delay_settle stopped the converter
+   Symptom: with a current mirror that returned a quarter of the sense stage's current to the
+   sense node, and devices that lifted sense and pulled the ramp down once sharp fell, the track
+   bench stopped at 1.357 us at ff_hot and the step bench at 3.131 us at ss_cold, each while the
+   detector tripped and the solver was taking 2 ns steps. With 150 fF on the mirror's gate both
+   runs passed those points, the track bench ran through at ss_cold, but it stopped at 93.15 us
+   at ff_hot and at 164.69 us at tt. At the ff_hot stop the steps had already shrunk to 0.3 ns,
+   with sharp falling and the lift device turning on.
+   Cause: a positive-feedback loop that starts by itself, not on a source edge, meets the solver
+   at whatever step it has grown to. Once the loop's transconductance exceeds C/h of the few fF
+   it ties, the Newton matrix is near singular, the point fails, and ngspice 45 does not recover
+   (above). The comparator's latch is safe, because its clock edge has already cut the step.
+   Fix: delay_settle has no loop. It is the original ramp and detector, with 20 fF on sharp so
+   that sharp falls at 0.3 V/ns, over 3 to 5 ns, and no node of the trip jumps inside one step.
+   The delays are 69.7, 100.3 and 62.6 ns at tt, ss_cold and ff_hot (delay bench), ratio 1.60.
 
 Timestep too small at a scan edge
    Cause: the finger-noise source steps every few hundred nanoseconds, and a step that fell at the

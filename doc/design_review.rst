@@ -127,3 +127,47 @@ Second review
      - A conversion that moves the other way loads its own net steps into the sum, and only a
        conversion with no net step clears it. The logic bench gets the sequence -1, +71, 0.
      - wake logic and logic bench, not built yet
+
+Review of the first landed circuit
+----------------------------------
+
+The landed netlists were read, and the track bench's waveforms at typical were followed conversion
+by conversion.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - Every converter bench stopped in the simulator with "Timestep too small ... cause
+       unrecorded", the track bench at 72.7 us at tt, so no converter row could be measured.
+     - serious
+     - Solver options that run the circuit through (design notes, Transient runs), and the
+       events that failed first removed from the design: the comparator fires only while the
+       plates are pulled, and no node of delay_settle's trip moves faster than the solver's
+       steps follow. A regenerative trip was tried first and stopped the runs itself.
+     - every converter bench at every corner in ``signoff run``; the reduced comparator case in
+       the unit tests
+   * - R14
+     - The comparator fired in WAIT between two grounded pads on every conversion, a comparison's
+       energy for a result that the logic ignores, and the commonest trigger of R13.
+     - serious
+     - The comparator clock is the settling delay's output ANDed with pull.
+     - track bench (function unchanged) and power bench (conversion energy)
+   * - R15
+     - CI ended with an echoed "2 passed, 0 failed", fixed text and not a runner's count.
+     - serious
+     - .ci/run ends with pytest's own closing line, after ``signoff run``.
+     - .ci/run
+   * - R16
+     - The pads swing to -264 mV when pull falls after the 14.6 pF conversion at tt, because
+       the plates fall before the sensor's charge crosses its 1 kohm.
+     - minor
+     - The swing is bounded in the design notes (Pad excursion), and the plates' fall is to be
+       slowed if ff_hot goes below -300 mV.
+     - pad_min_mv printed by the track bench at every corner

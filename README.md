@@ -25,22 +25,24 @@ technique follows "A 15-nW per Sensor Interference-Immune Readout IC for Capacit
           |                                 |                                     |
           +-> comparator --outp/outn------->|  step --> delay_short --> tick ---->|
                  ^                          |  req  --> delay_settle --> sampled ->|
-                 +---------- clk <-----------------------------+                   |
+                 +-- clk = sampled AND pull <------------------+                   |
                                             +-------------------------------------+
    scan, rst_n -> logic;  coarse[3:0], fine[5:0], done, overrun <- logic
 ```
 
 Every logic output reaches an analog block through a kit standard cell, and every analog output
-reaches the logic through a bridge with its threshold at vdd/2.
+reaches the logic through a bridge with its threshold at vdd/2. The comparator is clocked only
+while the plates are pulled, so the settling delay that times the pads' return to ground at the
+end of a conversion fires no decision.
 
 | Block | File | Contents |
 |---|---|---|
 | `pad_frontend` | cells/pad_frontend.sp | reset switch a pad, Cz = 2 x 4.6 pF of cap_cmim a pad, Cz driver on the vref rail |
 | `cdac_coarse` | cells/cdac_coarse.sp | 2 x 15 units of 330 fF, bits of 1, 2, 4 and 8 units, one instance a unit |
 | `cdac_fine` | cells/cdac_fine.sp | 2 x 63 units of 10.3 fF, bits of 1 to 32 units, 54 shorted dummies |
-| `cdac_driver` | cells/cdac_driver.sp | 20 bottom-plate inverters on the vref rail, each gated by pull |
+| `cdac_driver` | cells/cdac_driver.sp | ten plate drivers, one a bit, each driving its side 1 and side 2 plates on the vref rail, gated by pull |
 | `comparator` | cells/comparator.sp | double-tail dynamic comparator with a PMOS input pair, outputs reset low |
-| `delay_settle` | cells/delay_settle.sp | current-starved delay for pad settling, fast reset edge, bias gated by run |
+| `delay_settle` | cells/delay_settle.sp | current-starved delay for pad settling, slew-limited trip, fast reset edge, bias gated by run |
 | `delay_short` | cells/delay_short.sp | current-starved delay that paces the logic's handshake |
 | `suctrak` | cells/suctrak.sp | the blocks, the logic through d_cosim, kit buffers and bridges |
 | `tracker`, `counter` | rtl/ | conversion sequencer and coarse-fine counter |
