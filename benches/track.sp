@@ -3,10 +3,13 @@ Suctrak tracking sequence
 .param vdd=1.2 vref=1.0
 
 * SCHEDULE
-* A sensor changes 1.5 us after the scan before it ends, while the pads are held at ground.
-.param first=1u scan_high=20u scan_low=3u period={scan_high + scan_low}
-.param change={first + scan_high + 1.5u}
-.param stop={first + 7*period + scan_high + 2u}
+* scan is high for 12 us, 20 % over the 10 us limit on a conversion, so a conversion that meets the
+* limit ends in done and one that misses it by more ends in overrun, and both fail their rows. The
+* other benches keep 20 us. A sensor changes 1 us after the scan before it ends, while the pads are
+* held at ground.
+.param first=1u scan_high=12u scan_low=2u period={scan_high + scan_low}
+.param change={first + scan_high + 1u}
+.param stop={first + 7*period + scan_high + 1u}
 
 * SENSOR CAPACITANCE OF EACH SCAN IN PF
 * Equal pads at mid-scale, then the common-mode ends (a large and a small pad sum) with the code held.
