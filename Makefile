@@ -56,10 +56,13 @@ deps:
 unit: logic deps
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration in signoff/, each ending in its own verdict line
 signoff: logic
-	signoff run $(CONFIG)
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-test: unit signoff
+# signoff first, so that the test runner's own summary is the last line
+test: signoff unit
 
 clean:
 	rm -rf build
