@@ -1,11 +1,18 @@
 #!/usr/bin/env python3
-"""Plots a converter run: the code against time, with each conversion's balance code."""
+"""Plots a converter run: the code with its balance codes, the comparator's decisions and the pads."""
 
 import argparse
 import sys
 from pathlib import Path
 
 import conversion_report
+
+
+def code_of(table, index, half):
+    bits = [table[name][index] > half for name in conversion_report.CODE_BITS]
+    coarse = sum(bit << (3 - k) for k, bit in enumerate(bits[:4]))
+    fine = sum(bit << (5 - k) for k, bit in enumerate(bits[4:]))
+    return 32 * coarse + fine
 
 
 def main(argv=None):
@@ -25,43 +32,50 @@ def main(argv=None):
         return 1
     try:
         folder = Path(args.folder)
-        table = conversion_report.read_table(folder / "conversions.dat")
+        table = conversion_report.read_table(folder / "conversions.dat", [*conversion_report.WAVES, "pad1", "pad2"])
         meters = conversion_report.read_meters((folder / "run.log").read_text(errors="replace"))
         sensors = conversion_report.read_sensors(args.deck)
+        records = conversion_report.conversions(table, args.vdd)
     except conversion_report.BenchError as problem:
         print(f"plot_track: {problem}", file=sys.stderr)
         return 1
 
+    # DECISIONS
+    # Every decision steps the counter by one LSB, so each code step marks one decision and its sign.
     half = args.vdd / 2
     times = [time * 1e6 for time in table["time"]]
-    codes = []
-    for index in range(len(times)):
-        bits = [table[name][index] > half for name in conversion_report.CODE_BITS]
-        coarse = sum(bit << (3 - k) for k, bit in enumerate(bits[:4]))
-        fine = sum(bit << (5 - k) for k, bit in enumerate(bits[4:]))
-        codes.append(32 * coarse + fine)
-    records = conversion_report.conversions(table, args.vdd)
+    codes = [code_of(table, index, half) for index in range(len(times))]
+    ups = [(times[k], codes[k]) for k in range(1, len(codes)) if codes[k] > codes[k - 1]]
+    downs = [(times[k], codes[k]) for k in range(1, len(codes)) if codes[k] < codes[k - 1]]
 
-    figure, (upper, lower) = plot.subplots(2, 1, figsize=(7.5, 4.8), sharex=True, height_ratios=[3, 1])
+    figure, (upper, middle, lower) = plot.subplots(3, 1, figsize=(7.5, 6.0), sharex=True, height_ratios=[3, 2, 1])
     upper.plot(times, codes, color="tab:blue", linewidth=0.8, label="code")
     for record in records:
         balance = conversion_report.balance_code(*sensors(record["scan"]), meters)
         upper.hlines(balance, record["start"] * 1e6, record["stop"] * 1e6, color="tab:orange", linewidth=1.2,
                      label="balance code" if record["scan"] == 1 else None)
-        if record["end"] is not None:
-            upper.plot(record["end"] * 1e6, record["code"], "o", color="tab:red" if record["how"] != "done" else "black",
-                       markersize=3)
+    if ups:
+        upper.plot(*zip(*ups), "^", color="tab:green", markersize=2.5, label="decision: pad 1 low, up")
+    if downs:
+        upper.plot(*zip(*downs), "v", color="tab:red", markersize=2.5, label="decision: pad 1 high, down")
     upper.set_ylabel("code n = 32 coarse + fine")
-    upper.legend(loc="upper right", fontsize=8)
+    upper.legend(loc="lower right", fontsize=7)
     upper.grid(alpha=0.3)
+
+    middle.plot(times, [value * 1e3 for value in table["pad1"]], color="tab:blue", linewidth=0.6, label="pad1")
+    middle.plot(times, [value * 1e3 for value in table["pad2"]], color="tab:purple", linewidth=0.6, label="pad2")
+    middle.set_ylabel("pad (mV)")
+    middle.legend(loc="upper right", fontsize=7)
+    middle.grid(alpha=0.3)
+
     lower.plot(times, [value / args.vdd for value in table["scan"]], color="gray", linewidth=0.8, label="scan")
     lower.plot(times, [value / args.vdd for value in table["xdut.pull"]], color="tab:green", linewidth=0.8, label="pull")
     lower.set_xlabel("time (us)")
     lower.set_yticks([0, 1])
-    lower.legend(loc="upper right", fontsize=8)
+    lower.legend(loc="upper right", fontsize=7)
     figure.suptitle(args.title, fontsize=10)
     figure.tight_layout()
-    figure.savefig(args.out, dpi=110)
+    figure.savefig(args.out, dpi=100)
     return 0
 
 
