@@ -86,18 +86,33 @@ Two commands do all the set-up on a fresh machine with the kit under `$PDK_ROOT`
 
 ```
 make track     # the tracking sequence at typical, with its codes conversion by conversion
-make test      # the project's own tests, then signoff run signoff/suctrak.toml
+make test      # signoff run on every configuration in signoff/, then the project's own tests
 ```
 
 `make track` prints one line a conversion: the sensor capacitances, how the conversion ended, its
-time, its code, the balance code of its own simulated capacitors, and the error. In this revision
-the run stops with a solver failure early in the fourth scan, and `make track` reports that
-failure instead of the table. `make test` ends in `SIGNOFF OPEN`.
+time, its code, the balance code of its own simulated capacitors, and the error. `make test` ends
+with pytest's own summary, after the `signoff run` verdict line.
+
+Every converter deck in benches/ can also be run by hand with plain ngspice at typical.
+`make hand BENCH=track` (or step, interferer, power) runs exactly this and then the report:
+
+```
+make logic
+mkdir -p build/hand/track
+cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/hand/track/
+printf 'set num_threads=1\noption method=gear reltol=1e-4 xtrtol=2 abstol=1e-10\n' >> build/hand/track/.spiceinit
+ln -sfn ../../.. 'build/hand/track/$root'
+cd build/hand/track && PDK=ihp-sg13g2 ngspice -b ../../../benches/track.sp > run.log
+```
+
+The link named `$root` stands in for the project's root, which signoff substitutes in the fixture's
+d_cosim model line, and the options are those of signoff/suctrak.toml. The schedule of each deck
+(scan timing, the sensor capacitance of each scan) is in its `.param` lines.
 
 The project needs these tools on the machine: ngspice 45 with the XSPICE d_cosim bridge to Icarus,
-Icarus Verilog, Python 3 with pytest, the IHP SG13G2 kit, and `signoff`, the project's sign-off
-command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
-everything that failed stands in signoff/pending with its reason.
+Icarus Verilog, Python 3 with pytest (matplotlib for the plots), the IHP SG13G2 kit, and `signoff`,
+the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
+off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason.
 
 ## Layout of the repository
 
@@ -105,9 +120,9 @@ everything that failed stands in signoff/pending with its reason.
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top |
 | rtl/ | synthesisable SystemVerilog of the logic |
-| benches/ | ngspice decks; scripts/make_benches.py writes the converter decks from their scan schedules |
-| scripts/ | the report that turns a converter run into its figures, the deck writer, and a plot of a run |
-| sizing/ | gm/ID and delay tables from ngspice sweeps (written to build/) |
-| signoff/ | configuration, the copy of the locked limits, and the pending list |
-| tests/ | unit tests, logic testbenches, planted faults |
-| doc/ | design review table and design notes |
+| benches/ | ngspice decks, the shared fixture and run file of the converter decks |
+| scripts/ | the report that turns a converter run into its figures, and the plot of a run |
+| sizing/ | one ngspice sweep a script (gm/ID, switch, leakage, comparator operating point, finger width, delay), tables written to build/ by `make tables` |
+| signoff/ | configuration, the copies of the locked limits, and the pending list |
+| tests/ | unit tests, logic testbenches, planted faults, and the reduced solver case in tests/cases |
+| doc/ | datasheet, design review table and design notes |
