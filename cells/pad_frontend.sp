@@ -7,14 +7,14 @@ XMpre1p pull_b pull vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p
 * PAD 1
 XMrst1 pad1 reset vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 460 ohm at ss_cold against the 1 kohm pad, 2 nA off at ff_hot (switch_ss_cold, switch_ff_hot)
 XMdrv1p zbot1 pull_b vref vref sg13_lv_pmos w=12u l=0.13u ng=1 m=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u $ 280 ohm at ss_cold, 9.2 pF to 0.1 % in 20 ns (switch_ss_cold)
-XMdrv1n zbot1 pull_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 230 ohm at ss_cold for the fall at the end of a conversion
+XMdrv1n zbot1 pull_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 460 ohm at ss_cold (switch_ss_cold): Cz falls over about 1.5 ns at ff_hot, slow enough that the pad stays above -300 mV when pull falls (design notes, Pad excursion)
 XCZ1a pad1 zbot1 cap_cmim w=55.33u l=55.33u $ 4.6 pF, 3061 um2 under the 5625 um2 device limit
 XCZ1b pad1 zbot1 cap_cmim w=55.33u l=55.33u
 
 * PAD 2
 XMrst2 pad2 reset vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 460 ohm at ss_cold against the 1 kohm pad, 2 nA off at ff_hot (switch_ss_cold, switch_ff_hot)
 XMdrv2p zbot2 pull_b vref vref sg13_lv_pmos w=12u l=0.13u ng=1 m=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u $ 280 ohm at ss_cold, 9.2 pF to 0.1 % in 20 ns (switch_ss_cold)
-XMdrv2n zbot2 pull_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 230 ohm at ss_cold for the fall at the end of a conversion
+XMdrv2n zbot2 pull_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ same as XMdrv1n
 XCZ2a pad2 zbot2 cap_cmim w=55.33u l=55.33u $ 4.6 pF, 3061 um2 under the 5625 um2 device limit
 XCZ2b pad2 zbot2 cap_cmim w=55.33u l=55.33u
 

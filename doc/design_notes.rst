@@ -102,3 +102,24 @@ The whole circuit spent a quarter of its time in kit buffers
    Cause: each logic output passed a two-stage buffer, and the code pins had buffers of their own.
    Fix: the logic hands out the analog-bound bits inverted and a kit inverter restores each one,
    and the code pins take the bridge's output directly.
+
+Pad excursion
+-------------
+
+The pads swung to -315 mV at ff_hot when pull fell
+   When a conversion ends, pull drops every high bottom plate (Cz and the CDAC plates of the code)
+   while the pads float. The chip side of a pad (Cz, the CDAC and the parasitic, 14.92 pF from the
+   meters at tt) follows at once, but the sensor's charge reaches it only through the 1 kohm, with
+   a time constant of 7.5 ns for a 15.1 pF sensor. The bound is the instant fall: the chip node
+   drops by vref times the high plate capacitance (12.0 pF at mid-scale) over 14.92 pF, from
+   0.40 vref, and shares the step with the sensor, which gives -0.405 vref, -425 mV at ff_hot. A
+   plate fall with time constant tf reduces it, to about -0.27 vref at 1 ns and -0.21 vref at 2 ns
+   (first-order network). The 14.6 pF scan of the track bench is the worst case, because the pad
+   sum there is the largest.
+   Measured with the 4 um Cz driver NMOS (track bench, 14.6 pF scan): -264 mV at tt, -200 mV at
+   ss_cold and -315 mV at ff_hot, below the -300 mV that we allow for the reset switch's drain
+   junction.
+   Fix: the Cz driver NMOS is 2 um, so Cz falls over about 1.5 ns at ff_hot. The first two scans
+   of the track bench then gave -173 mV at tt and -219 mV at ff_hot. The figure of every corner is
+   pad_min_mv of the track bench in ``signoff run``.
+
