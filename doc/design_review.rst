@@ -168,6 +168,6 @@ by conversion.
      - The pads swing to -264 mV when pull falls after the 14.6 pF conversion at tt, because
        the plates fall before the sensor's charge crosses its 1 kohm.
      - minor
-     - The swing is bounded in the design notes (Pad excursion), and the plates' fall is to be
-       slowed if ff_hot goes below -300 mV.
+     - The swing is bounded in the design notes (Pad excursion). It reached -315 mV at ff_hot,
+       so the Cz driver NMOS was halved to 2 um, which slows Cz's fall.
      - pad_min_mv printed by the track bench at every corner
