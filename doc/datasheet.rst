@@ -63,37 +63,98 @@ fine 31, a down-step from fine 1 gives coarse - 1 and fine 32, so every step is 
 Characteristics
 ---------------
 
+Every figure is simulated on the schematic (hand-written SPICE with junction areas and estimated
+wire loads) in the ``signoff run signoff/suctrak.toml`` of one .ci/run on a clean clone of commit
+689ed23, unless its row names another run.
+
 .. list-table::
    :header-rows: 1
 
    * - Parameter
      - Limit
-     - Typical
-     - Source and run
-   * - Conversion energy, no touch, both rails
-     - 50 pJ (budget)
-     - 18.9 pJ
-     - schematic, ``signoff run signoff/suctrak.toml``, power bench at tt
-   * - Analog sleep, both rails, 27 C
-     - 8 nW (budget)
-     - 5.1 nW
-     - schematic, same run
-   * - Average power, no touch, 38 Hz
-     - 45 nW
-     - not measured; 5.8 nW without the routed logic
-     - same run; the logic's power needs the flow
-   * - Comparator offset sigma
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Code change for a +3 pF step at a constant pad sum, less 3 pF over the LSB
+     - +-2 LSB
+     - +0.12 LSB
+     - -0.09 LSB
+     - -0.11 LSB
+   * - Fine LSB at a pad sum of 18.4 pF
+     -
+     - 42.32 fF
+     - 44.72 fF
+     - 39.94 fF
+   * - Conversion time of a one-coarse-LSB change, scan edge to done
+     - 10 us
+     - 3.34 us
+     - 4.90 us
+     - 3.10 us
+   * - Conversion time of an unchanged pad pair (four comparisons)
+     -
+     - 0.45 us
+     - 0.68 us
+     - 0.40 us
+   * - Mistracks in the tracking sequence (8 conversions)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Largest code error against the balance code
+     - 2 LSB (mistrack)
+     - 0.52 LSB
+     - 0.97 LSB
+     - 1.18 LSB
+   * - Code shift under a 200 mV, 50 kHz common-mode interferer, 2 % pad mismatch
+     - 1 LSB
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
+   * - Lowest pad voltage when pull falls (14.6 pF pads)
+     -
+     - -173 mV
+     - -101 mV
+     - -219 mV
+   * - Comparator offset sigma, 30 mismatch samples
      - 8 mV
-     - 2.26 mV
-     - schematic, ``signoff run signoff/suctrak.toml``, offset bench, 30 samples at tt
-   * - Comparator input noise
-     - 
-     - 0.18 mV rms, an estimate from .noise
-     - schematic, benches/comparator_noise.sp
-   * - Code change for +3 pF, conversion time, interferer shift, mistracks
-     - as the specification
-     - not measured
-     - the whole-circuit transient stops early (design notes)
+     - 2.27 mV
+     -
+     -
+   * - Comparator input noise, an estimate from .noise (benches/comparator_noise.sp, hand run)
+     -
+     - 0.18 mV rms
+     - 0.13 mV rms
+     - 0.22 mV rms
 
-Only the rows that name a run were simulated. The whole-circuit benches do not run through yet, so
-no transfer, timing or linearity figure of the converter is given here.
+Power
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Budget or limit
+     - tt
+   * - Conversion energy of an unchanged pad pair, both rails
+     - 50 pJ
+     - 18.65 pJ
+   * - Analog sleep, both rails counted at 1.2 V
+     - 8 nW
+     - 4.72 nW (3.59 nA from vdd, 0.34 nA from vref)
+   * - Analog average at 38 Hz
+     -
+     - 5.43 nW
+   * - Average power with the routed logic
+     - 45 nW (25 nW stretch)
+     - not measured: the logic has not been through the flow
+
+Transient
+---------
+
+.. figure:: track_tt.png
+
+   The track bench at tt from the same run: the code against the balance code of each scan's own
+   simulated capacitors, each decision as the code step it made, and the pad voltages.
+
+Not run in this revision: the linearity and the model (no behavioural model yet), the drawn and
+extracted fine CDAC, the wake logic and the logic's flow.

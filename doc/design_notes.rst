@@ -81,6 +81,24 @@ A regenerative delay_settle stopped the converter
    that sharp falls at 0.3 V/ns, over 3 to 5 ns, and no node of the trip jumps inside one step.
    The delays are 69.7, 100.3 and 62.6 ns at tt, ss_cold and ff_hot (delay bench), ratio 1.60.
 
+The planted fault's netlist stops at ss_cold (open)
+   Symptom: in the CI run of commit 689ed23 every converter bench ran to its end at every
+   corner, but the step bench of the ungated_plates fault stopped at 24.94 us at ss_cold, while
+   delay_settle tripped. sharp was falling through mid-rail at 160 mV/ns, done had just started
+   to rise, and the solver was taking steps of 0.6 to 1 ns.
+   Cause, as far as the stops read so far show: a node whose transistors sit in saturation
+   offers Newton little more than C/h, so the first correction is about I h / C. On a node of a
+   few fF that switches by itself while h is still near 1 ns (done, with 10 uA and 3 fF), that
+   correction is volts, the iterate leaves the rails and the PSP model returns a NaN. The 20 fF
+   on sharp turns its fall into a straight ramp, which the step control accepts at 1 ns, so the
+   next stage switches inside one step.
+   Tried, on the stopped point only: xtrtol 1, 20 fF on done, and 40 fF on sense instead of on
+   sharp each ran past it. 40 fF on sense keeps the first gain stage's input below about 25 mV/ns,
+   slow enough for the step control to follow every later stage, but it moves delay_settle to
+   84.5, 139.5 and 70.8 ns (first request 173 ns at ss_cold), over the 130 ns budget.
+   Status: open, in signoff/pending. The next step is a sense stage that slews slowly by design at
+   every corner (a larger weak-load current into a larger capacitor), with the ramp retuned.
+
 Timestep too small at a scan edge
    Cause: the finger-noise source steps every few hundred nanoseconds, and a step that fell at the
    same time as a corner of the scan or reset source stopped the solver.

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import conversion_report
 
+START = 0.5e-6
+
 
 def code_of(table, index, half):
     bits = [table[name][index] > half for name in conversion_report.CODE_BITS]
@@ -42,7 +44,10 @@ def main(argv=None):
 
     # DECISIONS
     # Every decision steps the counter by one LSB, so each code step marks one decision and its sign.
+    # The logic is unknown until reset ends, so the plot starts after it.
     half = args.vdd / 2
+    first = next(index for index, time in enumerate(table["time"]) if time >= START)
+    table = {name: values[first:] for name, values in table.items()}
     times = [time * 1e6 for time in table["time"]]
     codes = [code_of(table, index, half) for index in range(len(times))]
     ups = [(times[k], codes[k]) for k in range(1, len(codes)) if codes[k] > codes[k - 1]]
@@ -58,6 +63,7 @@ def main(argv=None):
         upper.plot(*zip(*ups), "^", color="tab:green", markersize=2.5, label="decision: pad 1 low, up")
     if downs:
         upper.plot(*zip(*downs), "v", color="tab:red", markersize=2.5, label="decision: pad 1 high, down")
+    upper.set_ylim(min(codes) - 8, max(codes) + 8)
     upper.set_ylabel("code n = 32 coarse + fine")
     upper.legend(loc="lower right", fontsize=7)
     upper.grid(alpha=0.3)

@@ -49,36 +49,59 @@ end of a conversion fires no decision.
 
 ## Results
 
-This revision's whole circuit does not yet run through a full converter bench: the transient
-stops with a timestep too small a few comparisons into the second conversion (design notes,
-Transient runs). Every row below that needs the whole circuit is therefore open, and stands in
-signoff/pending with its reason.
+The results come from the `signoff run signoff/suctrak.toml` of one .ci/run on a clean clone of
+commit 689ed23 (8 cores), and every figure is simulated on the schematic: hand-written SPICE with
+junction areas and estimated wire loads, nothing extracted yet. A row's worst corner is given, and
+its margin to the limit.
 
-| Row | Limit | Result | Source | Run |
+| Row | Limit | tt | ss_cold | ff_hot | Worst corner, margin |
+|---|---|---|---|---|---|
+| function_tt | 0 mistracks of 8 | 0 | | | tt, met |
+| function | 0 mistracks of 8 | 0 | 0 | 0 | every corner, met |
+| step_3pf | +-2 LSB | +0.12 LSB | -0.09 LSB | -0.11 LSB | tt, 1.88 LSB |
+| coarse_step_time | 10 us | 3.34 us | 4.90 us | 3.10 us | ss_cold, 5.10 us |
+| interferer | 1 LSB | 0 LSB | 0 LSB | 0 LSB | every corner, 1 LSB |
+| offset | 8 mV sigma | 2.27 mV, 30 samples | | | tt, 5.73 mV |
+| power | 45 nW | 5.43 nW analog, logic missing | | | open: the routed logic's power comes with the flow |
+| dnl, inl, model_agreement, logic and flow rows | | not built | | | open |
+
+Other figures of the same run:
+
+| Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| function_tt, function | 0 mistracks | not measured | schematic | `signoff run signoff/suctrak.toml`: the track bench stopped at 72.7 us at tt, in the fourth scan |
-| step_3pf | +-2 LSB | not measured | schematic | same run: the step bench stopped at 24.3 us at tt, in its second conversion |
-| coarse_step_time | 10 us | not measured | schematic | track bench, as above |
-| power (analog part) | 45 nW in all | 18.9 pJ a conversion, 5.1 nW sleep, 5.8 nW analog average; the routed logic's power is missing | schematic | same run, power bench at tt |
-| offset | 8 mV sigma | 2.26 mV, met | schematic | same run, 30 samples at tt |
-| interferer | 1 LSB | not measured | schematic | interferer bench, stopped by the same failure |
-| dnl, inl, model_agreement | | not built | model | |
-| logic_bench, logic_reset, flow rows | | not built | | |
+| largest code error against the balance code | 0.52 LSB | 0.97 LSB | 1.18 LSB | track |
+| lowest pad voltage (pad_min_mv) | -173 mV | -101 mV | -219 mV | track (14.6 pF scan) |
+| fine LSB at a pad sum of 18.4 pF | 42.32 fF | 44.72 fF | 39.94 fF | step |
+| conversion energy of an unchanged pad pair | 18.65 pJ | | | power |
+| analog sleep, both rails at 1.2 V | 4.72 nW (3.59 nA vdd, 0.34 nA vref) | | | power |
+| analog average at 38 Hz | 5.43 nW | | | power |
+
+Every converter bench ran to its end at every corner in that run. The planted fault
+ungated_plates (plate drivers that ignore pull) moves step_3pf to -43.9 LSB at tt and -47.0 LSB
+at ff_hot, but its faulty netlist stops in the simulator at ss_cold (design notes, Transient
+runs), so it does not count as caught and stands in signoff/pending. What is still open stands
+there with its reason, so the run ends in `SIGNOFF OPEN`. The whole .ci/run took 50 minutes
+(2989 s) on 8 cores, against an aim of 30 minutes: the spec checks took 37 minutes, because the
+track bench at ss_cold alone runs 33 minutes on one core, and the planted fault reruns the step
+bench at every corner after them (13 minutes).
+
+![Track bench at tt](doc/track_tt.png)
+
+The track bench at tt from the same run (scripts/plot_track.py): the code against the balance code
+of each scan's own simulated capacitors, each comparator decision as the code step it made, the
+pad voltages and the scan and pull signals. The sequence holds equal pads, then the two common-mode
+ends, then a difference held over three scans, a step of one coarse LSB and back.
 
 Block figures from hand runs of the block benches (schematic):
 
 | Block | Figure | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| comparator | decision time at 0.30 V / 0.65 V common mode | 1.98 / 2.92 ns | 2.98 / 15.9 ns | 1.46 / 1.75 ns | benches/comparator.sp |
-| comparator | input noise, an estimate from .noise | 178 uV | 129 uV | 217 uV | benches/comparator_noise.sp |
-| delay_settle | rising delay | 67.9 ns | 97.4 ns | 61.4 ns | benches/delay.sp |
-| delay_short | rising / falling delay | 4.57 / 4.42 ns | 9.14 / 8.87 ns | 3.51 / 3.36 ns | benches/delay.sp |
-| capacitance meters | Cz, fine unit, side CDAC | 9.20 pF, 10.32 fF, 5.60 pF | | | small-signal meters of an earlier track bench at tt |
+| comparator | decision time at 0.30 V / 0.65 V common mode | 1.98 / 2.92 ns | 2.98 / 15.9 ns | 1.46 / 1.75 ns | benches/comparator.sp, before this revision |
+| comparator | input noise, an estimate from .noise | 178 uV | 129 uV | 217 uV | benches/comparator_noise.sp, before this revision |
+| delay_settle | rising delay | 69.7 ns | 100.3 ns | 62.6 ns | benches/delay.sp (`signoff sim` of the delay bench at each corner) |
+| delay_short | rising / falling delay | 4.57 / 4.42 ns | 9.14 / 8.87 ns | 3.51 / 3.36 ns | benches/delay.sp, before this revision |
 
-
-Schematic figures are simulated from the hand-written SPICE netlists with junction areas and
-estimated wire loads; nothing is extracted yet. The comparator's noise is an estimate from .noise,
-because ngspice has no periodic noise analysis.
+The comparator's noise is an estimate from .noise, because ngspice has no periodic noise analysis.
 
 ## Use
 
