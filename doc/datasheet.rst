@@ -65,7 +65,7 @@ Characteristics
 
 Every figure is simulated on the schematic (hand-written SPICE with junction areas and estimated
 wire loads) in the ``signoff run signoff/suctrak.toml`` of one .ci/run on a clean clone of commit
-689ed23, unless its row names another run.
+fc04f87, unless its row names another run.
 
 .. list-table::
    :header-rows: 1

@@ -59,6 +59,13 @@ Timestep too small a few comparisons into a run
    both inputs at 3.10 mV. With xtrtol 7 and a 100 ns step ceiling it stops at 15.35 us, on its
    154th clock. xtrtol 2 alone stops at the same point. With the options below and a 2 ns ceiling it
    runs through all 200 clocks. The unit tests run both cases.
+   Measured effect of abstol: the power bench at tt with the default abstol stopped at its last
+   point, 74.0 us (on the Cz meter's rail source), and the sleep current up to there was 3.734 nA
+   from vdd and 0.518 nA from vref, equal to four digits with abstol 1e-10, so abstol stays.
+   Cost: the 2 ns ceiling holds an idle stretch to 500 points a microsecond, and a comparison takes
+   about 700 points, most of them around the logic's handshake. A hand run of the step bench at
+   tt, from equal pads to +3 pF before the step was centred, took 102,000 time points and 15
+   minutes of CPU, 91 % of it in device evaluation.
    Fix: every run uses ``method=gear reltol=1e-4 xtrtol=2 abstol=1e-10``, and every converter deck
    caps the step at 2 ns. The design removes the events that failed first, so that a pass does not
    depend on where the steps happen to fall. The comparator is clocked only while the plates are

@@ -50,9 +50,10 @@ end of a conversion fires no decision.
 ## Results
 
 The results come from the `signoff run signoff/suctrak.toml` of one .ci/run on a clean clone of
-commit 689ed23 (8 cores), and every figure is simulated on the schematic: hand-written SPICE with
-junction areas and estimated wire loads, nothing extracted yet. A row's worst corner is given, and
-its margin to the limit.
+commit fc04f87 on 8 cores. The run of commit 689ed23, with the same netlists, gave the same
+figures. Every figure is simulated on the schematic: hand-written SPICE with junction areas and
+estimated wire loads, nothing extracted yet. A row's worst corner is given, and its margin to the
+limit.
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst corner, margin |
 |---|---|---|---|---|---|
@@ -80,10 +81,10 @@ Every converter bench ran to its end at every corner in that run. The planted fa
 ungated_plates (plate drivers that ignore pull) moves step_3pf to -43.9 LSB at tt and -47.0 LSB
 at ff_hot, but its faulty netlist stops in the simulator at ss_cold (design notes, Transient
 runs), so it does not count as caught and stands in signoff/pending. What is still open stands
-there with its reason, so the run ends in `SIGNOFF OPEN`. The whole .ci/run took 50 minutes
-(2989 s) on 8 cores, against an aim of 30 minutes: the spec checks took 37 minutes, because the
-track bench at ss_cold alone runs 33 minutes on one core, and the planted fault reruns the step
-bench at every corner after them (13 minutes).
+there with its reason, so the run ends in `SIGNOFF OPEN`, and .ci/run ends with pytest's
+`31 passed`. The whole .ci/run took 42 minutes (2547 s) on 8 cores, against an aim of 30 minutes.
+The spec checks took 29 minutes, because the track bench at ss_cold alone runs 27 minutes on one
+core, and the planted fault reruns the step bench at every corner after them (12 minutes).
 
 ![Track bench at tt](doc/track_tt.png)
 
