@@ -47,7 +47,8 @@ hand: logic
 	printf 'set num_threads=1\noption %s\n' "$(OPTIONS)" >> build/hand/$(BENCH)/.spiceinit
 	ln -sfn ../../.. 'build/hand/$(BENCH)/$$root'
 	cd build/hand/$(BENCH) && PDK=ihp-sg13g2 ngspice -b ../../../benches/$(BENCH).sp > run.log 2>&1
-	$(PYTHON) scripts/conversion_report.py $(BENCH) --dir build/hand/$(BENCH) --deck benches/$(BENCH).sp --vdd 1.2 --vref 1.0
+	@if [ "$(BENCH)" = power ]; then grep -E '^[a-z0-9_]+ = ' build/hand/power/run.log; \
+	else $(PYTHON) scripts/conversion_report.py $(BENCH) --dir build/hand/$(BENCH) --deck benches/$(BENCH).sp --vdd 1.2 --vref 1.0; fi
 
 # TESTS
 deps:

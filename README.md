@@ -118,7 +118,8 @@ time, its code, the balance code of its own simulated capacitors, and the error.
 with pytest's own summary, after the `signoff run` verdict line.
 
 Every converter deck in benches/ can also be run by hand with plain ngspice at typical.
-`make hand BENCH=track` (or step, interferer, power) runs exactly this and then the report:
+`make hand BENCH=track` (or step, interferer, power) runs exactly this, then the report (for power,
+the figures of its log):
 
 ```
 make logic
