@@ -136,6 +136,13 @@ def sample(times, values, when):
     return values[index]
 
 
+def code_of_bits(bits):
+    """Code n = 32 coarse + fine from the ten code pins, most significant first."""
+    coarse = sum(bit << (3 - k) for k, bit in enumerate(bits[:4]))
+    fine = sum(bit << (5 - k) for k, bit in enumerate(bits[4:]))
+    return 32 * coarse + fine
+
+
 def conversions(table, vdd):
     """One record a scan: its window, how it ended, when, and the code it left."""
     times, half = table["time"], vdd / 2
@@ -159,10 +166,7 @@ def conversions(table, vdd):
             end, how = None, "none"
         code = None
         if end is not None:
-            bits = [sample(times, table[name], end + 20e-9) > half for name in CODE_BITS]
-            coarse = sum(bit << (3 - k) for k, bit in enumerate(bits[:4]))
-            fine = sum(bit << (5 - k) for k, bit in enumerate(bits[4:]))
-            code = 32 * coarse + fine
+            code = code_of_bits([sample(times, table[name], end + 20e-9) > half for name in CODE_BITS])
         records.append({"scan": index + 1, "start": start, "stop": stop, "end": end, "how": how, "code": code})
     return records
 

@@ -10,13 +10,6 @@ import conversion_report
 START = 0.5e-6
 
 
-def code_of(table, index, half):
-    bits = [table[name][index] > half for name in conversion_report.CODE_BITS]
-    coarse = sum(bit << (3 - k) for k, bit in enumerate(bits[:4]))
-    fine = sum(bit << (5 - k) for k, bit in enumerate(bits[4:]))
-    return 32 * coarse + fine
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", help="run folder with conversions.dat and run.log")
@@ -49,7 +42,8 @@ def main(argv=None):
     first = next(index for index, time in enumerate(table["time"]) if time >= START)
     table = {name: values[first:] for name, values in table.items()}
     times = [time * 1e6 for time in table["time"]]
-    codes = [code_of(table, index, half) for index in range(len(times))]
+    codes = [conversion_report.code_of_bits([table[name][index] > half for name in conversion_report.CODE_BITS])
+             for index in range(len(times))]
     ups = [(times[k], codes[k]) for k in range(1, len(codes)) if codes[k] > codes[k - 1]]
     downs = [(times[k], codes[k]) for k in range(1, len(codes)) if codes[k] < codes[k - 1]]
 
