@@ -39,7 +39,7 @@ Xsho_load sho_load out_short vdd_io 0 sg13g2_buf_1
 XCW3 out_short 0 cparasitic c=5f
 
 .control
-save v(in_settle) v(out_settle) v(in_short) v(out_short) v(vdd_io) i(vset) i(vsho) v(xsettle.sense) v(xsettle.sharp) v(xsettle.done) v(xsettle.gate)
+save v(in_settle) v(out_settle) v(in_short) v(out_short) v(vdd_io) i(vset) i(vsho) v(xsettle.sense) v(xsettle.sharp)
 tran 0.1n 2600n
 
 * HALF SUPPLY
@@ -88,12 +88,10 @@ let mid = rail * 0.4
 let hi = rail * 0.9
 let settle_sense_te = -1
 let settle_sharp_tf = -1
-let settle_done_tr = -1
-let settle_gate_tf = -1
+let settle_out_tr = -1
 meas tran settle_sense_te trig v(xsettle.sense) val=$&mid td=580n rise=1 targ v(xsettle.sense) val=$&hi td=580n rise=1
 meas tran settle_sharp_tf trig v(xsettle.sharp) val=$&hi td=580n fall=1 targ v(xsettle.sharp) val=$&lo td=580n fall=1
-meas tran settle_done_tr trig v(xsettle.done) val=$&lo td=580n rise=1 targ v(xsettle.done) val=$&hi td=580n rise=1
-meas tran settle_gate_tf trig v(xsettle.gate) val=$&hi td=580n fall=1 targ v(xsettle.gate) val=$&lo td=580n fall=1
+meas tran settle_out_tr trig v(out_settle) val=$&lo td=580n rise=1 targ v(out_settle) val=$&hi td=580n rise=1
 
 * REPORT
 let missing = 0
@@ -141,19 +139,15 @@ let settle_off_out_v = settle_low
 let short_off_out_v = short_low
 let settle_sense_edge_ns = -1
 let settle_sharp_fall_ns = -1
-let settle_done_rise_ns = -1
-let settle_gate_fall_ns = -1
+let settle_out_rise_ns = -1
 if settle_sense_te > 0
   let settle_sense_edge_ns = settle_sense_te * 1e9
 end
 if settle_sharp_tf > 0
   let settle_sharp_fall_ns = settle_sharp_tf * 1e9
 end
-if settle_done_tr > 0
-  let settle_done_rise_ns = settle_done_tr * 1e9
-end
-if settle_gate_tf > 0
-  let settle_gate_fall_ns = settle_gate_tf * 1e9
+if settle_out_tr > 0
+  let settle_out_rise_ns = settle_out_tr * 1e9
 end
 
 if missing = 0
@@ -175,8 +169,7 @@ echo "short_leak_na = $&short_leak_na"
 echo "settle_off_out_v = $&settle_off_out_v"
 echo "settle_sense_edge_ns = $&settle_sense_edge_ns"
 echo "settle_sharp_fall_ns = $&settle_sharp_fall_ns"
-echo "settle_done_rise_ns = $&settle_done_rise_ns"
-echo "settle_gate_fall_ns = $&settle_gate_fall_ns"
+echo "settle_out_rise_ns = $&settle_out_rise_ns"
 echo "short_off_out_v = $&short_off_out_v"
 .endc
 .end

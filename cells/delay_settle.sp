@@ -49,25 +49,23 @@ XCW11 ds vss cparasitic c=1f
 * SHARPEN
 XMXN sharp sense vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum width
 XMXP sharp sense vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ L 1 bounds the crowbar of the slow sense edge to 0.44 uA at vsg 0.6 V (gmid_tt_pmos, L 1)
-XMYN done sharp vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum width, gate high in sleep
-XMYP done sharp vdd vdd sg13_lv_pmos w=0.3u l=0.25u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ L 0.25 leaks 8 pA/um against 26 (gmid_tt_pmos)
 * Sharp must not flip inside one solver step, because ngspice 45 cannot retry a failed Newton point
 * (design notes, Transient runs). 20 fF limits its fall to 0.3 V/ns, 3 to 5 ns over the corners.
 XCSH sharp vss cap_cmim w=3.65u l=3.65u $ 20 fF from the delay bench: 69.7, 100.3 and 62.6 ns at tt, ss_cold and ff_hot, against 67.9, 97.4 and 61.4 ns without it
 XCW12 sharp vss cparasitic c=2f
-XCW13 done vss cparasitic c=2f
 
-* OUTPUT GATE
-XMG1 gate in vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ NAND3, in falls straight through to out
-XMG2 gate done vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ NAND3
-XMG3 gate run vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ NAND3, run low holds out low
-XMG4 gate in g1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ stack of three, 0.5 um each
-XMG5 g1 done g2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ stack of three
-XMG6 g2 run vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ stack of three
-XMON out gate vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 53 uA (gmid_tt_nmos) into one buf_1 input and 5 fF of wire
-XMOP out gate vdd vdd sg13_lv_pmos w=0.6u l=0.25u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 55 uA (gmid_tt_pmos), L 0.25 for sleep leakage
-XCW14 gate vss cparasitic c=2f
-XCW15 g1 vss cparasitic c=1f
-XCW16 g2 vss cparasitic c=1f
+* OUTPUT
+* Out rises through a starved pull-up, a straight ramp that the logic's bridge reads directly. A
+* gain stage after sharp flips by itself inside one solver step, and a failed step there stopped
+* the converter (design notes, Transient runs). Out falls as soon as in falls or run is low.
+XMIN in_bar in vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum width, gate low in sleep
+XMIP in_bar in vdd vdd sg13_lv_pmos w=0.3u l=0.25u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ L 0.25 leaks 8 pA/um against 26 (gmid_tt_pmos)
+XMOL po run_b vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ starve, about 2 uA: out rises 10 to 90 % in 4.7, 5.3 and 4.3 ns at tt, ss_cold and ff_hot (delay bench)
+XMOS out sharp po vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ switch, on below vdd - |Vtp| while the NMOS below still holds out
+XMON out sharp vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum width, holds out low until sharp falls
+XMOI out in_bar vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 100 uA (gmid_tt_nmos) empties out in 0.1 ns when in falls
+XMOR out run_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum width, run low holds out low
+XCW13 in_bar vss cparasitic c=1f
+XCW14 po vss cparasitic c=1f
 
 .ends

@@ -12,32 +12,30 @@ xsettle req sampled run vdd vss delay_settle
 xshort step tick run vdd vss delay_short
 
 * LOGIC INPUTS
-* Every input of the logic is taken from a kit cell, so the analog nets see a real gate load.
+* Every input of the logic but sampled is taken from a kit cell, so the analog nets see a real gate
+* load. The bridge reads sampled directly, because its edge is a slow ramp by design (delay_settle),
+* and a kit buffer would flip by itself inside one solver step. Its wire load stands for the gate.
 xbscan scan_buffered scan vdd vss sg13g2_buf_1
 xbrst rst_n_buffered rst_n vdd vss sg13g2_buf_1
 xbcmpp outp_buffered outp vdd vss sg13g2_buf_1
 xbcmpn outn_buffered outn vdd vss sg13g2_buf_1
 xbtick tick_buffered tick vdd vss sg13g2_buf_1
-xbsamp sampled_buffered sampled vdd vss sg13g2_buf_1
-* The comparator is clocked only while the plates are pulled. In WAIT the settling delay times the
-* pads' return to ground, and a decision there between two grounded pads would cost energy for nothing.
-xclk clk sampled pull vdd vss sg13g2_and2_2
-aadc [rst_n_buffered scan_buffered outp_buffered outn_buffered tick_buffered sampled_buffered] [d_rst_n d_scan d_outp d_outn d_tick d_sampled] to_logic
+aadc [rst_n_buffered scan_buffered outp_buffered outn_buffered tick_buffered sampled] [d_rst_n d_scan d_outp d_outn d_tick d_sampled] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 
 * LOGIC
 * Bit order follows the RTL vectors, most significant bit first. The model line of the co-simulated
 * logic is in the bench fixture, because it names the compiled image in the build folder.
 alogic [d_rst_n d_scan d_outp d_outn d_tick d_sampled]
-+ [d_reset d_pull d_run d_req d_step d_c3 d_c2 d_c1 d_c0 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0
++ [d_reset d_pull d_run d_req d_step d_strobe d_c3 d_c2 d_c1 d_c0 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0
 + d_p3 d_p2 d_p1 d_p0 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 d_done d_overrun] logic
 
 * LOGIC OUTPUTS
 * The logic hands out the analog-bound bits inverted, and a kit inverter restores each one. The
 * code, done and overrun pins go to the controller straight from the bridge.
-adac [d_reset d_pull d_run d_req d_step d_c3 d_c2 d_c1 d_c0 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0
+adac [d_reset d_pull d_run d_req d_step d_strobe d_c3 d_c2 d_c1 d_c0 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0
 + d_p3 d_p2 d_p1 d_p0 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 d_done d_overrun]
-+ [reset_bar pull_bar run_bar req_bar step_bar coarse3_bar coarse2_bar coarse1_bar coarse0_bar fine5_bar fine4_bar fine3_bar fine2_bar fine1_bar fine0_bar
++ [reset_bar pull_bar run_bar req_bar step_bar strobe_bar coarse3_bar coarse2_bar coarse1_bar coarse0_bar fine5_bar fine4_bar fine3_bar fine2_bar fine1_bar fine0_bar
 + coarse_3 coarse_2 coarse_1 coarse_0 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0 done overrun] from_logic
 .model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 xireset reset reset_bar vdd vss sg13g2_inv_1
@@ -45,6 +43,7 @@ xipull pull pull_bar vdd vss sg13g2_inv_2
 xirun run run_bar vdd vss sg13g2_inv_1
 xireq req req_bar vdd vss sg13g2_inv_1
 xistep step step_bar vdd vss sg13g2_inv_1
+xistrobe clk strobe_bar vdd vss sg13g2_inv_2
 xic3 code_9 coarse3_bar vdd vss sg13g2_inv_1
 xic2 code_8 coarse2_bar vdd vss sg13g2_inv_1
 xic1 code_7 coarse1_bar vdd vss sg13g2_inv_1

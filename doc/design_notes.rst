@@ -69,8 +69,8 @@ Timestep too small a few comparisons into a run
    Fix: every run uses ``method=gear reltol=1e-4 xtrtol=2 abstol=1e-10``, and every converter deck
    caps the step at 2 ns. The design removes the events that failed first, so that a pass does not
    depend on where the steps happen to fall. The comparator is clocked only while the plates are
-   pulled (a kit AND gate of the settling delay's output and pull), and no node of delay_settle's
-   trip moves faster than the steps can follow (below). reltol stays at 1e-4.
+   pulled, by the logic's strobe, and no stage with gain follows delay_settle's slow trip (below).
+   reltol stays at 1e-4.
 
 A regenerative delay_settle stopped the converter
    Symptom: with a current mirror that returned a quarter of the sense stage's current to the
@@ -85,26 +85,32 @@ A regenerative delay_settle stopped the converter
    it ties, the Newton matrix is near singular, the point fails, and ngspice 45 does not recover
    (above). The comparator's latch is safe, because its clock edge has already cut the step.
    Fix: delay_settle has no loop. It is the original ramp and detector, with 20 fF on sharp so
-   that sharp falls at 0.3 V/ns, over 3 to 5 ns, and no node of the trip jumps inside one step.
-   The delays are 69.7, 100.3 and 62.6 ns at tt, ss_cold and ff_hot (delay bench), ratio 1.60.
+   that sharp falls at 0.3 V/ns, over 3 to 5 ns. Its output stage changed later (next note).
 
-The planted fault's netlist stops at ss_cold (open)
+A gain stage after the settling trip stopped the converter
    Symptom: in the CI run of commit 689ed23 every converter bench ran to its end at every
    corner, but the step bench of the ungated_plates fault stopped at 24.94 us at ss_cold, while
    delay_settle tripped. sharp was falling through mid-rail at 160 mV/ns, done had just started
    to rise, and the solver was taking steps of 0.6 to 1 ns.
-   Cause, as far as the stops read so far show: a node whose transistors sit in saturation
-   offers Newton little more than C/h, so the first correction is about I h / C. On a node of a
-   few fF that switches by itself while h is still near 1 ns (done, with 10 uA and 3 fF), that
-   correction is volts, the iterate leaves the rails and the PSP model returns a NaN. The 20 fF
-   on sharp turns its fall into a straight ramp, which the step control accepts at 1 ns, so the
-   next stage switches inside one step.
-   Tried, on the stopped point only: xtrtol 1, 20 fF on done, and 40 fF on sense instead of on
-   sharp each ran past it. 40 fF on sense keeps the first gain stage's input below about 25 mV/ns,
-   slow enough for the step control to follow every later stage, but it moves delay_settle to
-   84.5, 139.5 and 70.8 ns (first request 173 ns at ss_cold), over the 130 ns budget.
-   Status: open, in signoff/pending. The next step is a sense stage that slews slowly by design at
-   every corner (a larger weak-load current into a larger capacitor), with the ramp retuned.
+   What was tried, each on the step bench at ss_cold: 40 fF on sense instead of on sharp (delay
+   76.1, 126.0 and 63.3 ns with the bias resistor shortened) stopped the fault-free netlist at
+   1.50 us. The same with the comparator clock taken through the logic ran the faulty netlist
+   through but stopped the fault-free one at 31.34 us. The 20 fF on sharp with the clock through
+   the logic stopped the faulty netlist at 1.81 us. At both stops of the 40 fF netlist sharp was
+   at 0.63 V and falling 0.2 V a step, done was still low, and the steps were 1.7 to 1.8 ns.
+   Cause: a slew-limited node is a straight ramp, which the step control takes at its ceiling. The
+   stage after it (done, a plain inverter) then flips inside one step, and with it the output
+   gate, the kit buffer, the bridge's threshold and, through the kit AND gate, the comparator's
+   clock and latch. Where that one step fails, ngspice 45 does not recover (above). Every change
+   only moved the step in which it fails.
+   Fix: nothing with gain follows the trip. delay_settle's output is a starved pull-up switched by
+   sharp, a straight ramp of about 0.2 V/ns (10 to 90 % in 4.7, 5.3 and 4.3 ns at tt, ss_cold and
+   ff_hot), and the logic's bridge reads it with no kit buffer in between. The comparator's clock
+   is the logic's strobe (sampled and pull), so its edge leaves a bridge as an event that the
+   solver steps to, as every other clock and control edge in the converter does. The delay is
+   71.1, 102.0 and 64.0 ns (delay bench), ratio 1.59. With it the step bench ran to its end at
+   ss_cold and ff_hot (``signoff sim``), step_3pf -0.09 and -0.11 LSB, and so did the faulty
+   netlist, -42.1 and -47.0 LSB.
 
 Timestep too small at a scan edge
    Cause: the finger-noise source steps every few hundred nanoseconds, and a step that fell at the

@@ -149,15 +149,16 @@ by conversion.
      - serious
      - Solver options that run the circuit through (design notes, Transient runs), and the
        events that failed first removed from the design: the comparator fires only while the
-       plates are pulled, and no node of delay_settle's trip moves faster than the solver's
-       steps follow. A regenerative trip was tried first and stopped the runs itself.
+       plates are pulled, its clock leaves the logic as an event, and no stage with gain follows
+       delay_settle's slew-limited trip. A regenerative trip was tried first and stopped the runs
+       itself.
      - every converter bench at every corner in ``signoff run``; the reduced comparator case in
        the unit tests
    * - R14
      - The comparator fired in WAIT between two grounded pads on every conversion, a comparison's
        energy for a result that the logic ignores, and the commonest trigger of R13.
      - serious
-     - The comparator clock is the settling delay's output ANDed with pull.
+     - The comparator clock is the logic's strobe, the settling delay's output ANDed with pull.
      - track bench (function unchanged) and power bench (conversion energy)
    * - R15
      - CI ended with an echoed "2 passed, 0 failed", fixed text and not a runner's count.

@@ -11,7 +11,8 @@ module tracker (
   input  logic at_top,
   input  logic at_bottom,
   output logic step,       // delay_short input
-  output logic req,        // delay_settle input, becomes the comparator clock
+  output logic req,        // delay_settle input
+  output logic strobe,     // comparator clock
   output logic run,        // delay chain bias
   output logic reset,      // pad reset switches closed
   output logic pull,       // bottom plates driven
@@ -84,6 +85,13 @@ module tracker (
   assign pull  = (state == SETTLE) || (state == RELEASE);
   assign req   = (state == SETTLE) || (state == WAIT);
   assign run   = (state != IDLE) || new_scan;
+
+  // COMPARATOR CLOCK
+  // The settled request clocks the comparator only while the plates are pulled. In WAIT the same
+  // delay times the pads' return to ground, and a decision there would cost energy for nothing.
+  // The gate is here and not beside the comparator, so that the clock edge leaves the logic as an
+  // event that the analog solver steps to (design notes, Transient runs).
+  assign strobe = sampled && pull;
 
   // SEQUENCE
   always_ff @(posedge tick or negedge rst_n) begin

@@ -4,9 +4,9 @@
 module tb_tracker;
 
   logic [5:0]  in_bits;
-  logic [26:0] out_bits;
+  logic [27:0] out_bits;
   logic        rst_n = 1'b1, scan = 1'b0, outp = 1'b0, outn = 1'b0, tick = 1'b0, sampled = 1'b0;
-  logic        reset, pull, run, req, step, done, overrun;
+  logic        reset, pull, run, req, step, strobe, done, overrun;
   logic [3:0]  coarse;
   logic [5:0]  fine;
   real         balance = 271.5;
@@ -17,11 +17,11 @@ module tb_tracker;
   realtime     pull_fell, reset_rose;
 
   assign in_bits = {rst_n, scan, outp, outn, tick, sampled};
-  logic [14:0] analog_bits;
+  logic [15:0] analog_bits;
   logic [9:0]  code_pins;
 
   assign {analog_bits, code_pins, done, overrun} = out_bits;
-  assign {reset, pull, run, req, step, coarse, fine} = ~analog_bits;
+  assign {reset, pull, run, req, step, strobe, coarse, fine} = ~analog_bits;
   always @(code_pins) #1 if (code_pins !== {coarse, fine}) begin
     $display("FAIL code pins %b against %b", code_pins, {coarse, fine});
     failures++;
@@ -32,16 +32,18 @@ module tb_tracker;
   // ANALOG STAND-IN
   always @(step) tick <= #5 step && run;
   always @(req) sampled <= #(req ? 60 : 1) req;
-  always @(sampled) begin
-    if (sampled) begin
+  always @(strobe) begin
+    if (strobe) begin
+      if (!pull) begin
+        $display("FAIL comparator clocked with the plates released at %0t", $realtime);
+        failures++;
+      end
       #5;
       outp = (32 * coarse + fine) > balance;
       outn = !outp;
-      if (pull) begin
-        decisions++;
-        if (decisions > 1 && outn != last_up) reversals++;
-        last_up = outn;
-      end
+      decisions++;
+      if (decisions > 1 && outn != last_up) reversals++;
+      last_up = outn;
     end else begin
       #1;
       outp = 1'b0;

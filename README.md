@@ -25,15 +25,15 @@ technique follows "A 15-nW per Sensor Interference-Immune Readout IC for Capacit
           |                                 |                                     |
           +-> comparator --outp/outn------->|  step --> delay_short --> tick ---->|
                  ^                          |  req  --> delay_settle --> sampled ->|
-                 +-- clk = sampled AND pull <------------------+                   |
+                 +-- clk <------------------|  strobe = sampled AND pull           |
                                             +-------------------------------------+
    scan, rst_n -> logic;  coarse[3:0], fine[5:0], done, overrun <- logic
 ```
 
 Every logic output reaches an analog block through a kit standard cell, and every analog output
-reaches the logic through a bridge with its threshold at vdd/2. The comparator is clocked only
-while the plates are pulled, so the settling delay that times the pads' return to ground at the
-end of a conversion fires no decision.
+reaches the logic through a bridge with its threshold at vdd/2. The comparator's clock is the
+logic's strobe, the settled request gated by pull, so the settling delay that times the pads'
+return to ground at the end of a conversion fires no decision.
 
 | Block | File | Contents |
 |---|---|---|
@@ -42,10 +42,10 @@ end of a conversion fires no decision.
 | `cdac_fine` | cells/cdac_fine.sp | 2 x 63 units of 10.3 fF, bits of 1 to 32 units, 54 shorted dummies |
 | `cdac_driver` | cells/cdac_driver.sp | ten plate drivers, one a bit, each driving its side 1 and side 2 plates on the vref rail, gated by pull |
 | `comparator` | cells/comparator.sp | double-tail dynamic comparator with a PMOS input pair, outputs reset low |
-| `delay_settle` | cells/delay_settle.sp | current-starved delay for pad settling, slew-limited trip, fast reset edge, bias gated by run |
+| `delay_settle` | cells/delay_settle.sp | current-starved delay for pad settling, slew-limited trip and output ramp, fast reset edge, bias gated by run |
 | `delay_short` | cells/delay_short.sp | current-starved delay that paces the logic's handshake |
 | `suctrak` | cells/suctrak.sp | the blocks, the logic through d_cosim, kit buffers and bridges |
-| `tracker`, `counter` | rtl/ | conversion sequencer and coarse-fine counter |
+| `tracker`, `counter` | rtl/ | conversion sequencer with the comparator strobe, and coarse-fine counter |
 
 ## Results
 
@@ -99,8 +99,8 @@ Block figures from hand runs of the block benches (schematic):
 |---|---|---|---|---|---|
 | comparator | decision time at 0.30 V / 0.65 V common mode | 1.98 / 2.92 ns | 2.98 / 15.9 ns | 1.46 / 1.75 ns | benches/comparator.sp, before this revision |
 | comparator | input noise, an estimate from .noise | 178 uV | 129 uV | 217 uV | benches/comparator_noise.sp, before this revision |
-| delay_settle | rising delay | 69.7 ns | 100.3 ns | 62.6 ns | benches/delay.sp (`signoff sim` of the delay bench at each corner) |
-| delay_short | rising / falling delay | 4.57 / 4.42 ns | 9.14 / 8.87 ns | 3.51 / 3.36 ns | benches/delay.sp, before this revision |
+| delay_settle | rising delay | 71.1 ns | 102.0 ns | 64.0 ns | `signoff sim benches/blocks.toml delay` at each corner |
+| delay_short | rising / falling delay | 4.57 / 4.42 ns | 9.14 / 8.87 ns | 3.51 / 3.36 ns | `signoff sim benches/blocks.toml delay` at each corner |
 
 The comparator's noise is an estimate from .noise, because ngspice has no periodic noise analysis.
 
