@@ -65,7 +65,7 @@ Characteristics
 
 Every figure is simulated on the schematic (hand-written SPICE with junction areas and estimated
 wire loads) in the ``signoff run signoff/suctrak.toml`` of one .ci/run on a clean clone of commit
-fc04f87, unless its row names another run.
+bc7f68c, unless its row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -87,9 +87,9 @@ fc04f87, unless its row names another run.
      - 39.94 fF
    * - Conversion time of a one-coarse-LSB change, scan edge to done
      - 10 us
-     - 3.34 us
-     - 4.90 us
-     - 3.10 us
+     - 3.42 us
+     - 4.98 us
+     - 3.18 us
    * - Conversion time of an unchanged pad pair (four comparisons)
      -
      - 0.45 us
@@ -137,13 +137,13 @@ Power
      - tt
    * - Conversion energy of an unchanged pad pair, both rails
      - 50 pJ
-     - 18.65 pJ
+     - 18.48 pJ
    * - Analog sleep, both rails counted at 1.2 V
      - 8 nW
-     - 4.72 nW (3.59 nA from vdd, 0.34 nA from vref)
+     - 4.51 nW (3.41 nA from vdd, 0.34 nA from vref)
    * - Analog average at 38 Hz
      -
-     - 5.43 nW
+     - 5.21 nW
    * - Average power with the routed logic
      - 45 nW (25 nW stretch)
      - not measured: the logic has not been through the flow

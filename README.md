@@ -50,20 +50,19 @@ return to ground at the end of a conversion fires no decision.
 ## Results
 
 The results come from the `signoff run signoff/suctrak.toml` of one .ci/run on a clean clone of
-commit fc04f87 on 8 cores. The run of commit 689ed23, with the same netlists, gave the same
-figures. Every figure is simulated on the schematic: hand-written SPICE with junction areas and
-estimated wire loads, nothing extracted yet. A row's worst corner is given, and its margin to the
-limit.
+commit bc7f68c on 8 cores. Every figure is simulated on the schematic: hand-written SPICE with
+junction areas and estimated wire loads, nothing extracted yet. A row's worst corner is given, and
+its margin to the limit.
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst corner, margin |
 |---|---|---|---|---|---|
 | function_tt | 0 mistracks of 8 | 0 | | | tt, met |
 | function | 0 mistracks of 8 | 0 | 0 | 0 | every corner, met |
 | step_3pf | +-2 LSB | +0.12 LSB | -0.09 LSB | -0.11 LSB | tt, 1.88 LSB |
-| coarse_step_time | 10 us | 3.34 us | 4.90 us | 3.10 us | ss_cold, 5.10 us |
+| coarse_step_time | 10 us | 3.42 us | 4.98 us | 3.18 us | ss_cold, 5.02 us |
 | interferer | 1 LSB | 0 LSB | 0 LSB | 0 LSB | every corner, 1 LSB |
 | offset | 8 mV sigma | 2.27 mV, 30 samples | | | tt, 5.73 mV |
-| power | 45 nW | 5.43 nW analog, logic missing | | | open: the routed logic's power comes with the flow |
+| power | 45 nW | 5.21 nW analog, logic missing | | | open: the routed logic's power comes with the flow |
 | dnl, inl, model_agreement, logic and flow rows | | not built | | | open |
 
 Other figures of the same run:
@@ -73,18 +72,17 @@ Other figures of the same run:
 | largest code error against the balance code | 0.52 LSB | 0.97 LSB | 1.18 LSB | track |
 | lowest pad voltage (pad_min_mv) | -173 mV | -101 mV | -219 mV | track (14.6 pF scan) |
 | fine LSB at a pad sum of 18.4 pF | 42.32 fF | 44.72 fF | 39.94 fF | step |
-| conversion energy of an unchanged pad pair | 18.65 pJ | | | power |
-| analog sleep, both rails at 1.2 V | 4.72 nW (3.59 nA vdd, 0.34 nA vref) | | | power |
-| analog average at 38 Hz | 5.43 nW | | | power |
+| conversion energy of an unchanged pad pair | 18.48 pJ | | | power |
+| analog sleep, both rails at 1.2 V | 4.51 nW (3.41 nA vdd, 0.34 nA vref) | | | power |
+| analog average at 38 Hz | 5.21 nW | | | power |
 
-Every converter bench ran to its end at every corner in that run. The planted fault
-ungated_plates (plate drivers that ignore pull) moves step_3pf to -43.9 LSB at tt and -47.0 LSB
-at ff_hot, but its faulty netlist stops in the simulator at ss_cold (design notes, Transient
-runs), so it does not count as caught and stands in signoff/pending. What is still open stands
-there with its reason, so the run ends in `SIGNOFF OPEN`, and .ci/run ends with pytest's
-`31 passed`. The whole .ci/run took 42 minutes (2547 s) on 8 cores, against an aim of 30 minutes.
-The spec checks took 29 minutes, because the track bench at ss_cold alone runs 27 minutes on one
-core, and the planted fault reruns the step bench at every corner after them (12 minutes).
+Every converter bench ran to its end at every corner in that run, and so did the step bench of
+the planted fault ungated_plates (plate drivers that ignore pull), which the run caught. What is
+still open stands in signoff/pending with its reason, so the run ends in `SIGNOFF OPEN`, and
+.ci/run ends with pytest's `31 passed`. The whole .ci/run took 57 minutes (3434 s) on 8 cores,
+against an aim of 30 minutes, while three other simulations shared the machine for most of it
+(the spec checks 44 minutes, the fault 13). The track bench at ss_cold alone runs about 27
+minutes on one core, and the fault reruns the step bench at every corner after the spec checks.
 
 ![Track bench at tt](doc/track_tt.png)
 
