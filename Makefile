@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/suctrak.toml
 RTL := rtl/counter.sv rtl/tracker.sv rtl/suctrak_logic.sv
 
-.PHONY: all logic tables track hand test unit signoff clean tools deps
+.PHONY: all logic layout extracted crossings tables track hand test unit signoff clean tools deps
 
 all: logic
 
@@ -19,6 +19,15 @@ logic: build/suctrak_logic.vvp
 build/suctrak_logic.vvp: $(RTL) | tools
 	mkdir -p build
 	iverilog -g2012 -o $@ $(RTL)
+
+# FINE CDAC LAYOUT
+# Always redrawn, since a planted layout fault patches the script in a copy of the project.
+layout:
+	$(PYTHON) layout/cdac_fine.py
+
+# Its extracted netlist, for hand runs (signoff extracts its own in every run)
+extracted: layout
+	signoff extract signoff/cdac_fine.toml cdac_fine
 
 # SIZING TABLES
 tables: | tools
@@ -41,7 +50,7 @@ track: logic
 BENCH ?= track
 OPTIONS := $(shell sed -n 's/^options = "\(.*\)"/\1/p' $(CONFIG))
 
-hand: logic
+hand: logic extracted
 	mkdir -p build/hand/$(BENCH)
 	cp "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" build/hand/$(BENCH)/.spiceinit
 	printf 'set num_threads=1\noption %s\n' "$(OPTIONS)" >> build/hand/$(BENCH)/.spiceinit
@@ -49,6 +58,24 @@ hand: logic
 	cd build/hand/$(BENCH) && PDK=ihp-sg13g2 ngspice -b ../../../benches/$(BENCH).sp > run.log 2>&1
 	@if [ "$(BENCH)" = power ]; then grep -E '^[a-z0-9_]+ = ' build/hand/power/run.log; \
 	else $(PYTHON) scripts/conversion_report.py $(BENCH) --dir build/hand/$(BENCH) --deck benches/$(BENCH).sp --vdd 1.2 --vref 1.0; fi
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of benches/blocks.toml, outside CI. The benches run
+# side by side, each through its corners in turn, because a bench's run folder is emptied on every run.
+CROSSINGS := x_ss_cold x_ff_low x_ff_wcs x_ss_bcs
+CROSSING_BENCHES := comparator delay settling
+
+crossings: logic
+	rm -rf build/crossings && mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  ( for corner in $(CROSSINGS); do \
+	      signoff sim benches/blocks.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 \
+	        || touch build/crossings/$$bench.$$corner.failed; \
+	      cp build/signoff/blocks.sim.$$bench/spec/values.csv build/crossings/$$bench.$$corner.csv 2>/dev/null; \
+	    done ) & \
+	done; wait
+	@for log in build/crossings/*.log; do head -n 1 $$log; done
+	@! ls build/crossings/*.failed 2>/dev/null
 
 # TESTS
 deps:
@@ -58,7 +85,7 @@ unit: logic deps
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, each ending in its own verdict line
-signoff: logic
+signoff: logic layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; done
 

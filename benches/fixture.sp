@@ -43,14 +43,15 @@ Cload_overrun overrun 0 20f
 .include ../cells/suctrak.sp
 
 * KIT AND BLOCKS FOR A RUN BY HAND
-* Typical corner. signoff replaces these lines with the corner and the blocks of its run.
+* Typical corner. signoff replaces these lines with the corner and the blocks of its run. The fine
+* CDAC is its extracted netlist (make extracted).
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
 .include ../cells/pad_frontend.sp
 .include ../cells/cdac_coarse.sp
-.include ../cells/cdac_fine.sp
+.include ../build/extracted/cdac_fine.spice
 .include ../cells/cdac_driver.sp
 .include ../cells/comparator.sp
 .include ../cells/delay_settle.sp

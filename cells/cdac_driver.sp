@@ -39,15 +39,16 @@ XCWm2 mid2 vss cparasitic c=0.5f
 * ONE DRIVER A BIT
 * wp sets the plate's rise at ss_cold against the 20 ns settling budget, from 3.37 kohm um for the
 * PMOS on the vref rail (switch_ss_cold, pmos_vref at L 0.13). wn lets the plate fall within the same time.
-xcoarse3 code_9 pull c1_3 c2_3 vref vdd vss plate_driver wp=5u wn=1.5u   $ 2.64 pF, 0.67 kohm, tau 1.78 ns
-xcoarse2 code_8 pull c1_2 c2_2 vref vdd vss plate_driver wp=2.5u wn=0.8u $ 1.32 pF, 1.35 kohm, tau 1.78 ns
-xcoarse1 code_7 pull c1_1 c2_1 vref vdd vss plate_driver wp=1.3u wn=0.4u $ 661 fF, 2.6 kohm, tau 1.71 ns
-xcoarse0 code_6 pull c1_0 c2_0 vref vdd vss plate_driver wp=0.65u wn=0.2u $ 330 fF, 5.2 kohm, tau 1.71 ns
-xfine5 code_5 pull f1_5 f2_5 vref vdd vss plate_driver wp=0.65u wn=0.2u   $ 330 fF, 5.2 kohm, tau 1.71 ns
-xfine4 code_4 pull f1_4 f2_4 vref vdd vss plate_driver wp=0.35u wn=0.15u  $ 165 fF, 9.6 kohm, tau 1.59 ns
-xfine3 code_3 pull f1_3 f2_3 vref vdd vss plate_driver wp=0.3u wn=0.15u   $ 83 fF, 11.2 kohm, tau 0.93 ns, NMOS at minimum width
-xfine2 code_2 pull f1_2 f2_2 vref vdd vss plate_driver wp=0.3u wn=0.15u   $ 41 fF, tau 0.47 ns, same devices as bit 3
-xfine1 code_1 pull f1_1 f2_1 vref vdd vss plate_driver wp=0.3u wn=0.15u   $ 21 fF, tau 0.23 ns, same devices as bit 3
-xfine0 code_0 pull f1_0 f2_0 vref vdd vss plate_driver wp=0.3u wn=0.15u   $ 10 fF, tau 0.12 ns, same devices as bit 3
+* Loads are the drawn units as extracted (10.68 fF a fine unit at tt).
+xcoarse3 code_9 pull c1_3 c2_3 vref vdd vss plate_driver wp=5u wn=1.5u   $ 2.73 pF, 0.67 kohm, tau 1.84 ns
+xcoarse2 code_8 pull c1_2 c2_2 vref vdd vss plate_driver wp=2.5u wn=0.8u $ 1.37 pF, 1.35 kohm, tau 1.85 ns
+xcoarse1 code_7 pull c1_1 c2_1 vref vdd vss plate_driver wp=1.3u wn=0.4u $ 684 fF, 2.6 kohm, tau 1.78 ns
+xcoarse0 code_6 pull c1_0 c2_0 vref vdd vss plate_driver wp=0.65u wn=0.2u $ 342 fF, 5.2 kohm, tau 1.78 ns
+xfine5 code_5 pull f1_5 f2_5 vref vdd vss plate_driver wp=0.65u wn=0.2u   $ 342 fF, 5.2 kohm, tau 1.78 ns
+xfine4 code_4 pull f1_4 f2_4 vref vdd vss plate_driver wp=0.35u wn=0.15u  $ 171 fF, 9.6 kohm, tau 1.64 ns
+xfine3 code_3 pull f1_3 f2_3 vref vdd vss plate_driver wp=0.3u wn=0.15u   $ 85 fF, 11.2 kohm, tau 0.96 ns, NMOS at minimum width
+xfine2 code_2 pull f1_2 f2_2 vref vdd vss plate_driver wp=0.3u wn=0.15u   $ 43 fF, tau 0.48 ns, same devices as bit 3
+xfine1 code_1 pull f1_1 f2_1 vref vdd vss plate_driver wp=0.3u wn=0.15u   $ 21 fF, tau 0.24 ns, same devices as bit 3
+xfine0 code_0 pull f1_0 f2_0 vref vdd vss plate_driver wp=0.3u wn=0.15u   $ 11 fF, tau 0.12 ns, same devices as bit 3
 
 .ends cdac_driver

@@ -1,5 +1,6 @@
 .subckt cdac_fine top1 top2 f1_5 f1_4 f1_3 f1_2 f1_1 f1_0 f2_5 f2_4 f2_3 f2_2 f2_1 f2_0 vss
 * 2.57 um square: 9.91 fF of area and 0.41 fF of perimeter, 10.32 fF a unit.
+* The array is drawn (layout/cdac_fine.py), so its wiring comes from extraction, not from estimates.
 
 * SIDE 1
 XC1b5u0 top1 f1_5 cap_cmim w=2.57u l=2.57u
@@ -187,19 +188,5 @@ XCD50 vss vss cap_cmim w=2.57u l=2.57u
 XCD51 vss vss cap_cmim w=2.57u l=2.57u
 XCD52 vss vss cap_cmim w=2.57u l=2.57u
 XCD53 vss vss cap_cmim w=2.57u l=2.57u
-
-* BOTTOM-PLATE ROUTING
-XCW1b5 f1_5 vss cparasitic c=5.80f
-XCW1b4 f1_4 vss cparasitic c=3.40f
-XCW1b3 f1_3 vss cparasitic c=2.20f
-XCW1b2 f1_2 vss cparasitic c=1.60f
-XCW1b1 f1_1 vss cparasitic c=1.30f
-XCW1b0 f1_0 vss cparasitic c=1.15f
-XCW2b5 f2_5 vss cparasitic c=5.80f
-XCW2b4 f2_4 vss cparasitic c=3.40f
-XCW2b3 f2_3 vss cparasitic c=2.20f
-XCW2b2 f2_2 vss cparasitic c=1.60f
-XCW2b1 f2_1 vss cparasitic c=1.30f
-XCW2b0 f2_0 vss cparasitic c=1.15f
 
 .ends cdac_fine

@@ -154,3 +154,25 @@ The pads swung to -315 mV at ff_hot when pull fell
    of the track bench then gave -173 mV at tt and -219 mV at ff_hot. The figure of every corner is
    pad_min_mv of the track bench in ``signoff run``.
 
+
+Drawn fine CDAC
+---------------
+
+LVS refused the schematic's estimated wire loads
+   Cause: cells/cdac_fine.sp carried twelve cparasitic loads on the bottom-plate nets, which the
+   layout cannot match, and signoff reads them as ideal elements.
+   Fix: the array is drawn (layout/cdac_fine.py), so the loads are gone from its schematic, and
+   every bench simulates the extracted netlist instead, in both configurations and in
+   benches/blocks.toml. Hand runs include build/extracted/cdac_fine.spice (make extracted).
+
+The drawn fine unit is 3.5 % larger than the schematic's
+   Cause: the extracted unit is 10.68 fF at tt against 10.32 fF of cap_cmim (bits bench on the
+   extracted array, 11.66 fF at ss_cold and 9.69 fF at ff_hot). About 0.36 fF a unit is wiring
+   between the plates, mostly the fringe of the TopMetal2 straps onto the Metal5 plates, and a
+   smaller TopMetal1 pad did not reduce it. It scales with the unit count, so the fine DNL does not
+   move, but against the 330 fF coarse unit the ratio fell to about 30.9, and every coarse toggle
+   would have stepped 1.1 fine LSB short.
+   Fix: the coarse unit is 15.04 um square, 341.8 fF at tt, so Cc = 32 Cf as extracted. The kit
+   scales a MIM's area term with its capacitor corner but not its perimeter term, and the wiring
+   not at all, so the ratio is 32.2 at the wcs corner and 31.8 at bcs: a coarse toggle steps 1.2
+   and 0.8 fine LSB there.

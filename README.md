@@ -38,8 +38,8 @@ return to ground at the end of a conversion fires no decision.
 | Block | File | Contents |
 |---|---|---|
 | `pad_frontend` | cells/pad_frontend.sp | reset switch a pad, Cz = 2 x 4.6 pF of cap_cmim a pad, Cz driver on the vref rail |
-| `cdac_coarse` | cells/cdac_coarse.sp | 2 x 15 units of 330 fF, bits of 1, 2, 4 and 8 units, one instance a unit |
-| `cdac_fine` | cells/cdac_fine.sp | 2 x 63 units of 10.3 fF, bits of 1 to 32 units, 54 shorted dummies |
+| `cdac_coarse` | cells/cdac_coarse.sp | 2 x 15 units of 342 fF (32 extracted fine units), bits of 1, 2, 4 and 8 units, one instance a unit |
+| `cdac_fine` | cells/cdac_fine.sp, layout/cdac_fine.py | 2 x 63 units of 10.3 fF, bits of 1 to 32 units, 54 shorted dummies, drawn as one common-centroid array and simulated as extracted |
 | `cdac_driver` | cells/cdac_driver.sp | ten plate drivers, one a bit, each driving its side 1 and side 2 plates on the vref rail, gated by pull |
 | `comparator` | cells/comparator.sp | double-tail dynamic comparator with a PMOS input pair, outputs reset low |
 | `delay_settle` | cells/delay_settle.sp | current-starved delay for pad settling, slew-limited trip and output ramp, fast reset edge, bias gated by run |
@@ -120,7 +120,7 @@ Every converter deck in benches/ can also be run by hand with plain ngspice at t
 the figures of its log):
 
 ```
-make logic
+make logic extracted
 mkdir -p build/hand/track
 cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/hand/track/
 printf 'set num_threads=1\noption method=gear reltol=1e-4 xtrtol=2 abstol=1e-10\n' >> build/hand/track/.spiceinit
@@ -129,11 +129,12 @@ cd build/hand/track && PDK=ihp-sg13g2 ngspice -b ../../../benches/track.sp > run
 ```
 
 The link named `$root` stands in for the project's root, which signoff substitutes in the fixture's
-d_cosim model line, and the options are those of signoff/suctrak.toml. The schedule of each deck
-(scan timing, the sensor capacitance of each scan) is in its `.param` lines.
+d_cosim model line, and the options are those of signoff/suctrak.toml. `make extracted` draws the
+fine CDAC and extracts it to build/extracted/cdac_fine.spice, which the fixture includes. The
+schedule of each deck (scan timing, the sensor capacitance of each scan) is in its `.param` lines.
 
 The project needs these tools on the machine: ngspice 45 with the XSPICE d_cosim bridge to Icarus,
-Icarus Verilog, Python 3 with pytest (matplotlib for the plots), the IHP SG13G2 kit, and `signoff`,
+Icarus Verilog, Python 3 with pytest and gdstk (matplotlib for the plots), the IHP SG13G2 kit, and `signoff`,
 the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
 off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason.
 
