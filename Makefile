@@ -85,7 +85,7 @@ unit: logic deps
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, each ending in its own verdict line
-signoff: logic layout
+signoff: logic extracted
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; done
 
