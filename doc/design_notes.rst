@@ -112,6 +112,19 @@ A gain stage after the settling trip stopped the converter
    ss_cold and ff_hot (``signoff sim``), step_3pf -0.09 and -0.11 LSB, and so did the faulty
    netlist, -42.1 and -47.0 LSB.
 
+The comparator's regeneration stopped the track bench at ff_hot (open)
+   Symptom: in the CI run of commit 7119ea5, the first with the extracted fine CDAC, the track
+   bench at ff_hot stopped at 15.08 us. The comparator had been clocked on a bridge edge for the
+   first decision of the 15.1 pF scan, the code sat half an LSB from balance, both outputs were
+   still at ground, and the solver was taking 60 ps steps. tt and ss_cold ran through, and so did
+   the step and interferer benches at every corner.
+   Cause, as far as read: the latch regenerating from a few hundred microvolts, the first trigger
+   of the ngspice 45 defect (above). The clock edge does cut the step, but the regeneration from
+   half an LSB takes many time constants, and one failed point inside it is not retried.
+   Status: open, function and coarse_step_time stand in signoff/pending for the ff_hot corner.
+   Not yet tried: any change to the comparator, which would need the reduced case of
+   tests/cases rerun at half an LSB.
+
 Timestep too small at a scan edge
    Cause: the finger-noise source steps every few hundred nanoseconds, and a step that fell at the
    same time as a corner of the scan or reset source stopped the solver.
@@ -176,3 +189,27 @@ The drawn fine unit is 3.5 % larger than the schematic's
    scales a MIM's area term with its capacitor corner but not its perimeter term, and the wiring
    not at all, so the ratio is 32.2 at the wcs corner and 31.8 at bcs: a coarse toggle steps 1.2
    and 0.8 fine LSB there.
+
+Settling and decision budget
+----------------------------
+
+The pads settle long before the comparator fires
+   The settling bench (benches/settling.sp: the pad front end, both CDACs, the plate drivers and
+   delay_settle on transistors, the extracted fine array, 9.2 pF pads behind 1 kohm) takes the pad
+   difference at the moment delay_settle's output crosses vdd/2 and compares it with its value
+   2 us later. ``signoff sim benches/blocks.toml settling`` at each corner gave:
+
+   ======== ============== =============== ========== =====================
+   corner   first settle   coarse toggle   one LSB    delay first / toggle
+   ======== ============== =============== ========== =====================
+   tt       0.0004 LSB     0.0006 LSB      858 uV     70.5 / 69.9 ns
+   ss_cold  0.0002 LSB     0.0003 LSB      840 uV     111.4 / 100.0 ns
+   ff_hot   0.0004 LSB     0.0117 LSB      870 uV     63.4 / 63.2 ns
+   ======== ============== =============== ========== =====================
+
+   The toggle is the counter's step from code 318 to 319, where coarse bit 0 and most fine bits
+   change at once, with the request restarted at the code step. Most of the 0.012 LSB at ff_hot is
+   the pads' leakage over the 2 us hold (0.006 LSB/us), not settling. The settled toggle moved the
+   pad difference by 1.12, 1.30 and 0.90 fine LSB, which is the coarse-to-fine ratio of the drawn
+   array at each capacitor corner (Drawn fine CDAC, above). The delay could be shorter, but the
+   bench has run with 9.2 pF pads only, not at the range's ends, so it stays as it is.

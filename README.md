@@ -102,6 +102,25 @@ Block figures from hand runs of the block benches (schematic):
 
 The comparator's noise is an estimate from .noise, because ngspice has no periodic noise analysis.
 
+## Fine CDAC layout
+
+![Fine CDAC array](doc/cdac_fine.png)
+
+The fine CDAC pair is drawn by layout/cdac_fine.py with gdstk, 74.88 um x 45.00 um, and the
+picture comes from scripts/plot_array.py, which reads the same placement. The 2 x 63 units of
+10.3 fF sit in an 8 x 16 core, each side in alternate column pairs, and every bit but bit 0 is
+placed point-symmetric about the centre. A ring of 52 dummies and the core's two spare places are
+tied to vss. Each side's top plates are TopMetal2 straps on one bus, and every unit's bottom plate
+reaches its bit through the same Metal4 stub and Metal3 tracks of equal length, so every bit sees
+the same wiring. signoff/cdac_fine.toml holds the array to zero DRC errors, an LVS match, and
+fine_dnl on the extracted, mismatched pair. In the `signoff run` of CI (commit 7119ea5) it passed
+all three, fine_dnl at most 0.080 LSB over 20 samples at tt, and the planted layout fault (a
+unit of bit 1 wired to bit 2) was caught at 2.0 LSB. `signoff run` draws the mismatch samples at
+tt only, so the other corners come from `signoff sim signoff/cdac_fine.toml bits --corner C
+--samples 20`: at most 0.076 LSB at ss_cold and 0.084 LSB at ff_hot. The extracted unit is
+10.68 fF at tt, 11.66 fF at ss_cold and 9.69 fF at ff_hot, and every converter bench simulates
+this extracted netlist.
+
 ## Use
 
 Two commands do all the set-up on a fresh machine with the kit under `$PDK_ROOT`:
@@ -143,10 +162,11 @@ off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top |
+| layout/ | the gdstk script that draws the fine CDAC pair (`make layout`) |
 | rtl/ | synthesisable SystemVerilog of the logic |
-| benches/ | ngspice decks, the shared fixture and run file of the converter decks |
-| scripts/ | the report that turns a converter run into its figures, and the plot of a run |
+| benches/ | ngspice decks, the shared fixture and run file of the converter decks, and benches/blocks.toml for block runs and crossings |
+| scripts/ | the report that turns a converter run into its figures, and the plots of a run and of the drawn array |
 | sizing/ | one ngspice sweep a script (gm/ID, switch, leakage, comparator operating point, finger width, delay), tables written to build/ by `make tables` |
 | signoff/ | configuration, the copies of the locked limits, and the pending list |
 | tests/ | unit tests, logic testbenches, planted faults, and the reduced solver case in tests/cases |
-| doc/ | datasheet, design review table and design notes |
+| doc/ | datasheet, design review table, design notes and crossings |
