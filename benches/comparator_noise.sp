@@ -12,7 +12,7 @@ comparator input-referred noise of the preamplifier from .noise
 .param vdd=1.2 vref=1.0
 .include ../cells/comparator.sp
 
-.param cm=0.49
+.param cm={0.49*vref} $ equal pads, a run sets the common-mode ends with --at cm
 
 * SUPPLIES
 Vlogic logic_src 0 {vdd}
@@ -51,6 +51,7 @@ Xlpt loadp_time outp_time vdd_logic 0 sg13g2_buf_1
 Xlnt loadn_time outn_time vdd_logic 0 sg13g2_buf_1
 
 .csparam supply={vdd}
+.csparam common={cm}
 
 .control
 * KLU breaks .noise
@@ -101,6 +102,8 @@ let tint_ns = $integration*1e9
 let vmid_mv = $level*1e3
 echo "tint_ns = $&tint_ns"
 echo "vmid_mv = $&vmid_mv"
+let cm_mv = common*1e3
+echo "cm_mv = $&cm_mv"
 echo "noise_uv_rms = $&noise"
 .endc
 

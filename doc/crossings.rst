@@ -1,0 +1,77 @@
+Crossings
+=========
+
+Each block's shortest bench ran once at the crossings of the specification's ranges, outside CI,
+with ``make crossings`` (the three benches of benches/blocks.toml, the fine CDAC as extracted) on
+the netlists of commit 455a21c and the comparator bench as it was later committed, with its case
+at 0.40 vref. The crossings are corners of benches/blocks.toml:
+
+=========== ======= ====== ======= =============== =======
+crossing    devices vdd    temp    res and cap     vref
+=========== ======= ====== ======= =============== =======
+x_ss_cold   ss      1.08 V -40 C   typical         0.95 V
+x_ff_low    ff      1.08 V 85 C    bcs             1.05 V
+x_ff_wcs    ff      1.32 V 85 C    wcs             1.05 V
+x_ss_bcs    ss      1.08 V -40 C   bcs             0.95 V
+=========== ======= ====== ======= =============== =======
+
+No block stopped working and no bench missed its own check, so no crossing became a row of the
+project's configuration.
+
+Comparator
+----------
+
+benches/comparator.sp: the slower of the first decision after sleep and one in a running
+conversion, with 0.4 mV between the inputs behind 1 kohm and 15 pF, and the decision failures
+(wrong output, no decision, or outputs not reset).
+
+=========== ============ ============ ============== ========
+crossing    0.30 V       0.65 V       0.40 vref      failures
+=========== ============ ============ ============== ========
+x_ss_cold   2.90 ns      15.26 ns     3.17 ns        0
+x_ff_low    2.11 ns      3.08 ns      2.26 ns        0
+x_ff_wcs    1.52 ns      1.84 ns      1.58 ns        0
+x_ss_bcs    2.83 ns      14.65 ns     3.09 ns        0
+=========== ============ ============ ============== ========
+
+The slowest decision, 15.26 ns at the 0.65 V end with slow devices at -40 C, is within the
+30 ns that the tracking step gives the comparator.
+
+Delay chains
+------------
+
+benches/delay.sp: the rising delay of delay_settle on a request in a running conversion (the first
+request after run in brackets), and delay_short rising and falling.
+
+=========== ===================== =================
+crossing    delay_settle          delay_short
+=========== ===================== =================
+x_ss_cold   85.3 ns (95.0 ns)     7.75 / 7.55 ns
+x_ff_low    65.3 ns (65.1 ns)     4.12 / 3.99 ns
+x_ff_wcs    97.9 ns (97.4 ns)     4.89 / 4.60 ns
+x_ss_bcs    68.5 ns (76.4 ns)     6.29 / 6.18 ns
+=========== ===================== =================
+
+Every delay stays inside the plan's range of 50 to 130 ns for delay_settle and 3 to 10 ns for
+delay_short. The resistor corner moves delay_settle more than the devices do, because its bias
+current is set by the rhigh resistor: the wcs resistor with fast devices (97.9 ns) is as slow as
+ss_cold itself (102.0 ns).
+
+Settling
+--------
+
+benches/settling.sp: the pad difference still to settle when delay_settle fires, for the first
+settle of a conversion and for a coarse toggle, in fine LSB, and the settled step of the toggle.
+
+=========== ============ ============ ========= ================ ===========
+crossing    first        toggle       one LSB   delay            toggle step
+=========== ============ ============ ========= ================ ===========
+x_ss_cold   0.0002 LSB   0.0002 LSB   815 uV    93.5 / 83.7 ns   1.12 LSB
+x_ff_low    0.0004 LSB   0.0116 LSB   870 uV    64.6 / 64.2 ns   0.90 LSB
+x_ff_wcs    0.0003 LSB   0.0104 LSB   929 uV    97.2 / 96.9 ns   1.29 LSB
+x_ss_bcs    0.0003 LSB   0.0002 LSB   787 uV    74.9 / 67.0 ns   0.91 LSB
+=========== ============ ============ ========= ================ ===========
+
+As at the main corners, most of the toggle residue at 85 C is the pads' leakage over the 2 us
+hold, not settling. The toggle step follows the capacitor corner (1.29 LSB with wcs capacitors,
+0.90 LSB with bcs), because the kit scales a MIM's area term but not its perimeter or the wiring.
