@@ -49,40 +49,48 @@ return to ground at the end of a conversion fires no decision.
 
 ## Results
 
-The results come from the `signoff run signoff/suctrak.toml` of one .ci/run on a clean clone of
-commit bc7f68c on 8 cores. Every figure is simulated on the schematic: hand-written SPICE with
-junction areas and estimated wire loads, nothing extracted yet. A row's worst corner is given, and
-its margin to the limit.
+The results come from the `signoff run` of both configurations in one .ci/run on a clean clone of
+commit 455a21c on 8 cores. The fine CDAC is simulated as extracted from its layout, every other
+block on the schematic: hand-written SPICE with junction areas and estimated wire loads. A row's
+worst corner is given, and its margin to the limit.
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst corner, margin |
 |---|---|---|---|---|---|
 | function_tt | 0 mistracks of 8 | 0 | | | tt, met |
-| function | 0 mistracks of 8 | 0 | 0 | 0 | every corner, met |
-| step_3pf | +-2 LSB | +0.12 LSB | -0.09 LSB | -0.11 LSB | tt, 1.88 LSB |
-| coarse_step_time | 10 us | 3.42 us | 4.98 us | 3.18 us | ss_cold, 5.02 us |
+| function | 0 mistracks of 8 | 0 | 0 | stopped at 15.08 us | open at ff_hot (pending) |
+| step_3pf | +-2 LSB | -0.13 LSB | +0.32 LSB | +0.11 LSB | ss_cold, 1.68 LSB |
+| coarse_step_time | 10 us | 3.32 us | 4.70 us | stopped | ss_cold, 5.30 us; open at ff_hot (pending) |
 | interferer | 1 LSB | 0 LSB | 0 LSB | 0 LSB | every corner, 1 LSB |
 | offset | 8 mV sigma | 2.27 mV, 30 samples | | | tt, 5.73 mV |
-| power | 45 nW | 5.21 nW analog, logic missing | | | open: the routed logic's power comes with the flow |
+| fine_dnl (cdac_fine) | 1 LSB | 0.080 LSB, 20 samples | | | tt, 0.92 LSB |
+| power | 45 nW | 5.29 nW analog, logic missing | | | open: the routed logic's power comes with the flow |
 | dnl, inl, model_agreement, logic and flow rows | | not built | | | open |
 
 Other figures of the same run:
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| largest code error against the balance code | 0.52 LSB | 0.97 LSB | 1.18 LSB | track |
-| lowest pad voltage (pad_min_mv) | -173 mV | -101 mV | -219 mV | track (14.6 pF scan) |
-| fine LSB at a pad sum of 18.4 pF | 42.32 fF | 44.72 fF | 39.94 fF | step |
-| conversion energy of an unchanged pad pair | 18.48 pJ | | | power |
+| largest code error against the balance code | 0.64 LSB | 0.50 LSB | | track |
+| lowest pad voltage (pad_min_mv) | -172 mV | -101 mV | | track (14.6 pF scan) |
+| fine LSB at a pad sum of 18.4 pF | 44.04 fF | 46.39 fF | 41.73 fF | step |
+| conversion energy of an unchanged pad pair | 20.58 pJ | | | power |
 | analog sleep, both rails at 1.2 V | 4.51 nW (3.41 nA vdd, 0.34 nA vref) | | | power |
-| analog average at 38 Hz | 5.21 nW | | | power |
+| analog average at 38 Hz | 5.29 nW | | | power |
 
-Every converter bench ran to its end at every corner in that run, and so did the step bench of
-the planted fault ungated_plates (plate drivers that ignore pull), which the run caught. What is
-still open stands in signoff/pending with its reason, so the run ends in `SIGNOFF OPEN`, and
-.ci/run ends with pytest's `31 passed`. The whole .ci/run took 57 minutes (3434 s) on 8 cores,
-against an aim of 30 minutes, while three other simulations shared the machine for most of it
-(the spec checks 44 minutes, the fault 13). The track bench at ss_cold alone runs about 27
-minutes on one core, and the fault reruns the step bench at every corner after the spec checks.
+The track bench at ff_hot stopped in the simulator at 15.08 us, while the comparator regenerated
+from half an LSB at the first decision of its second scan (design notes, Transient runs), so
+function and coarse_step_time have no figure there and stand in signoff/pending for that corner.
+It ran through at ff_hot in the run of bc7f68c, before the extracted array came in, with 0
+mistracks and 3.18 us. Every other converter bench ran to its end at every corner. The fine LSB
+is about 4 % larger than on the schematic, because the drawn unit carries 0.36 fF of wiring
+between its plates. The planted faults, ungated_plates (plate drivers that ignore pull) and
+neighbour_bit_unit (a layout slip), are both caught. What is still open stands in
+signoff/pending with its reason, so the converter's run ends in `SIGNOFF OPEN`, the fine CDAC's
+in `SIGNOFF PASS`, and .ci/run ends with pytest's `31 passed`. The fault moves step_3pf to
+-39.7 to -44.8 LSB over the corners. The whole .ci/run took 58 minutes (3498 s) on 8 cores, with
+two other simulations sharing the machine, against an aim of 30 minutes: the spec checks took 43
+minutes, because the track bench at ss_cold alone runs about 40 minutes on one core with the
+extracted array, and the fault reruns the step bench at every corner after them (14 minutes).
 
 ![Track bench at tt](doc/track_tt.png)
 
@@ -101,6 +109,8 @@ Block figures from hand runs of the block benches (schematic):
 | delay_short | rising / falling delay | 4.57 / 4.42 ns | 9.14 / 8.87 ns | 3.51 / 3.36 ns | `signoff sim benches/blocks.toml delay` at each corner |
 
 The comparator's noise is an estimate from .noise, because ngspice has no periodic noise analysis.
+The same benches at the crossings of the specification's ranges, and the settling residues, are
+in doc/crossings.rst and the design notes (Settling and decision budget).
 
 ## Fine CDAC layout
 
