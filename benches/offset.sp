@@ -5,7 +5,7 @@ comparator input offset from a slow differential ramp
 
 * The pad difference ramps from -span/2 to +span/2 and the comparator fires every 100 ns, so
 * one decision is 0.4 mV apart from the next.
-.param cm=0.49
+.param cm={0.49*vref} $ equal pads, a run sets the common-mode ends with --at cm
 .param span=60m
 .param tramp=15u
 
@@ -33,13 +33,20 @@ Xln loadn outn vdd_logic 0 sg13g2_buf_1
 
 .csparam supply={vdd}
 .csparam tstop={tramp}
+.csparam common={cm}
 
 .control
 * A decision rests on a few hundred microvolts between the integrating nodes, and the default
 * reltol of 1e-3 alone shifts the offset by 4 mV, so the tolerance is set here as well.
 option reltol=1e-4
 save clk outp outn inp inn
-tran 1n $&tstop
+
+* The step is capped at 0.1 ns. With the 1 ns default at ss_cold, ngspice 45 stopped with
+* "Timestep too small" while the latch regenerated, in 5 of 30 samples at 0.65 V and 2 of 30
+* at 0.38 V, and with a 0.5 ns cap in 1 of 30 at 0.30 V (design notes, Transient runs).
+tran 1n $&tstop 0 0.1n
+let cm_mv = common*1e3
+echo "cm_mv = $&cm_mv"
 
 * The first outp decision marks the flip. Its clock edge is found from the edge count, and the
 * offset is taken halfway between the pad difference at that edge and at the edge before,

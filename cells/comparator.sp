@@ -24,6 +24,8 @@ XMlpp latp latn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=
 XMlpn latn latp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMlnp latp latn xp vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMlnn latn latp xn vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XClatp latp vss cap_cmim w=2.4u l=2.4u $ 9.0 fF: the latch's regeneration time constant at ff_hot was about one 55 ps solver step (design notes, Transient runs)
+XClatn latn vss cap_cmim w=2.4u l=2.4u
 XMdp xp din vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ L 0.13u for idle leakage (leakage_tt), Vt sigma 7.6 mV divided by the preamplifier gain (offset sigma 1.5 mV)
 XMdn xn dip vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 

@@ -83,7 +83,8 @@ A regenerative delay_settle stopped the converter
    Cause: a positive-feedback loop that starts by itself, not on a source edge, meets the solver
    at whatever step it has grown to. Once the loop's transconductance exceeds C/h of the few fF
    it ties, the Newton matrix is near singular, the point fails, and ngspice 45 does not recover
-   (above). The comparator's latch is safe, because its clock edge has already cut the step.
+   (above). The comparator's latch is safe, since its clock edge cuts the step, while its
+   regeneration is slower than a step (but see below).
    Fix: delay_settle has no loop. It is the original ramp and detector, with 20 fF on sharp so
    that sharp falls at 0.3 V/ns, over 3 to 5 ns. Its output stage changed later (next note).
 
@@ -112,18 +113,32 @@ A gain stage after the settling trip stopped the converter
    ss_cold and ff_hot (``signoff sim``), step_3pf -0.09 and -0.11 LSB, and so did the faulty
    netlist, -42.1 and -47.0 LSB.
 
-The comparator's regeneration stopped the track bench at ff_hot (open)
+The comparator's regeneration stopped the track bench at ff_hot
    Symptom: in the CI run of commit 7119ea5, the first with the extracted fine CDAC, the track
-   bench at ff_hot stopped at 15.08 us. The comparator had been clocked on a bridge edge for the
-   first decision of the 15.1 pF scan, the code sat half an LSB from balance, both outputs were
-   still at ground, and the solver was taking 60 ps steps. tt and ss_cold ran through, and so did
-   the step and interferer benches at every corner.
-   Cause, as far as read: the latch regenerating from a few hundred microvolts, the first trigger
-   of the ngspice 45 defect (above). The clock edge does cut the step, but the regeneration from
-   half an LSB takes many time constants, and one failed point inside it is not retried.
-   Status: open, function and coarse_step_time stand in signoff/pending for the ff_hot corner.
-   Not yet tried: any change to the comparator, which would need the reduced case of
-   tests/cases rerun at half an LSB.
+   bench at ff_hot stopped at 15.08 us, and ``signoff sim`` stopped at the same time point. tt
+   and ss_cold ran through, and so did the step and interferer benches at every corner.
+   What the run shows (the run folder copied, every node saved from 14.9 us): the comparator had
+   been clocked on a bridge edge for the first decision of the 15.1 pF scan, with the pads 0.3 mV
+   apart. The integrating nodes had risen to 0.50 V, the latch's source nodes xp and xn were
+   falling 0.2 V a step, and both latch nodes had fallen together to 0.97 V, 9 mV apart. The
+   difference grew 3.4 and 2.3 times over the last two steps of 59 and 55 ps, so the latch's
+   regeneration time constant was about one step. The next point failed and was not recovered.
+   Cause: the latch nodes held 2 fF of wire load and the gate and junction charge of the PSP
+   devices. Their charge changes by a few fC, too little for the step control to shorten the
+   step while the latch regenerates, so the solver took the regeneration at the step that the
+   integrating nodes allowed. Once the loop's gain over one step passes one, the Newton matrix of
+   the cross-coupled pair is near singular, and one failed point is fatal in ngspice 45 (above).
+   At ff_hot the devices are fastest, so only there did the time constant reach the step. Moving
+   the time points, as the extracted array did, decides whether a run meets that point.
+   Not taken: a tighter chgtol (1e-16) also took the copy past the stop, but it had not reached
+   17 us after 6.5 minutes, where the copy with the capacitors below took 3, because every small
+   node then sets the step.
+   Fix: a 9.0 fF MIM capacitor on each latch node (cells/comparator.sp). The copy then ran past
+   the stop, with steps of 18 to 40 ps through the same regeneration. It costs 1.0 ns of decision
+   time at ss_cold and 0.65 V (16.87 against 15.88 ns, comparator bench) and 14 fJ a decision at
+   ss_cold and 0.30 V (263.9 against 249.5 fJ). The reduced case of tests/cases, rebuilt at
+   ff_hot with 0, 0.1, 0.3 and 1 mV between the inputs, ran through 200 clocks without the
+   capacitors, so the stop needs the converter's time points and has no reduced case.
 
 Timestep too small at a scan edge
    Cause: the finger-noise source steps every few hundred nanoseconds, and a step that fell at the
@@ -213,3 +228,31 @@ The pads settle long before the comparator fires
    pad difference by 1.12, 1.30 and 0.90 fine LSB, which is the coarse-to-fine ratio of the drawn
    array at each capacitor corner (Drawn fine CDAC, above). The delay could be shorter, but the
    bench has run with 9.2 pF pads only, not at the range's ends, so it stays as it is.
+
+The slowest decision fits the tracking step at ss_cold
+   The plan's budget for one tracking step at ss_cold is 180 ns: 130 ns of settling, 30 ns for the
+   comparator and 20 ns of logic. ``signoff sim benches/blocks.toml comparator`` at each corner,
+   with the latch capacitors of the regeneration note above (Transient runs), gave these decision
+   times, from the clock's mid-rail to the output's, from 0.4 mV of input, each the slower of the
+   first decision after sleep and one in a running conversion:
+
+   ========= ============ ============ ============================
+   corner    0.30 V       0.65 V       0.40 vref (15 pF pad pair)
+   ========= ============ ============ ============================
+   tt        2.15 ns      3.13 ns      2.25 ns (0.40 V)
+   ss_cold   3.32 ns      16.87 ns     3.60 ns (0.38 V)
+   ff_hot    1.57 ns      1.87 ns      1.61 ns (0.42 V)
+   ========= ============ ============ ============================
+
+   The slowest, 16.87 ns at ss_cold and 0.65 V, where the PMOS pair has 0.43 V of gate drive at
+   1.08 V, is inside the 30 ns. With delay_settle's 102.0 ns (112.6 ns for the first settle of a
+   conversion, delay bench) the step holds 61 ns for the comparator, the logic and the plate
+   drivers together. The track bench at ss_cold took 4.71 us for the one-coarse-LSB change, 29
+   code steps after the 0.70 us that a conversion with no change takes, so one step is about
+   138 ns there (``signoff sim`` of the track bench at ss_cold, same revision). Offset over 30
+   mismatch samples at ss_cold (``signoff sim benches/blocks.toml offset --corner ss_cold --at
+   cm=0.30,0.65,0.38``) had a sigma of 1.46 mV at 0.30 V, 1.30 mV at 0.65 V and 1.38 mV at
+   0.38 V, against the 8 mV limit. The comparator's input noise from .noise
+   (benches/comparator_noise.sp, at 0.49 vref) is an estimate, because ngspice has no periodic
+   noise analysis: 175 uV rms at tt, 128 uV at ss_cold and 214 uV at ff_hot, against the plan's
+   0.2 mV at tt.
