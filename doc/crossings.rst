@@ -3,8 +3,10 @@ Crossings
 
 Each block's shortest bench ran once at the crossings of the specification's ranges, outside CI,
 with ``make crossings`` (the three benches of benches/blocks.toml, the fine CDAC as extracted) on
-the netlists of commit 455a21c and the comparator bench as it was later committed, with its case
-at 0.40 vref. The crossings are corners of benches/blocks.toml:
+the netlists of commit 455a21c. The comparator's rows are from a later run of its bench alone at
+each crossing (``signoff sim benches/blocks.toml comparator --corner C``), with its case at
+0.40 vref and the latch capacitors of commit 7929691. The crossings are corners of
+benches/blocks.toml:
 
 =========== ======= ====== ======= =============== =======
 crossing    devices vdd    temp    res and cap     vref
@@ -28,14 +30,15 @@ conversion, with 0.4 mV between the inputs behind 1 kohm and 15 pF, and the deci
 =========== ============ ============ ============== ========
 crossing    0.30 V       0.65 V       0.40 vref      failures
 =========== ============ ============ ============== ========
-x_ss_cold   2.90 ns      15.26 ns     3.17 ns        0
-x_ff_low    2.11 ns      3.08 ns      2.26 ns        0
-x_ff_wcs    1.52 ns      1.84 ns      1.58 ns        0
-x_ss_bcs    2.83 ns      14.65 ns     3.09 ns        0
+x_ss_cold   3.22 ns      16.17 ns     3.49 ns        0
+x_ff_low    2.27 ns      3.30 ns      2.42 ns        0
+x_ff_wcs    1.66 ns      1.98 ns      1.70 ns        0
+x_ss_bcs    3.12 ns      15.47 ns     3.38 ns        0
 =========== ============ ============ ============== ========
 
-The slowest decision, 15.26 ns at the 0.65 V end with slow devices at -40 C, is within the
-30 ns that the tracking step gives the comparator.
+The slowest decision, 16.17 ns at the 0.65 V end with slow devices at -40 C, is within the
+30 ns that the tracking step gives the comparator. Before the latch capacitors (commit 455a21c)
+the same cases took 2.90, 15.26 and 3.17 ns at x_ss_cold.
 
 Delay chains
 ------------

@@ -58,7 +58,9 @@ Timestep too small a few comparisons into a run
    Reduced case: tests/cases/comparator_metastable.sp clocks the comparator alone 200 times with
    both inputs at 3.10 mV. With xtrtol 7 and a 100 ns step ceiling it stops at 15.35 us, on its
    154th clock. xtrtol 2 alone stops at the same point. With the options below and a 2 ns ceiling it
-   runs through all 200 clocks. The unit tests run both cases.
+   runs through all 200 clocks. The unit tests run both cases. The case keeps the comparator of
+   its time, before the latch capacitors (below), because the comparator of this revision runs
+   through it even with xtrtol 7; the unit tests run that too.
    Measured effect of abstol: the power bench at tt with the default abstol stopped at its last
    point, 74.0 us (on the Cz meter's rail source), and the sleep current up to there was 3.734 nA
    from vdd and 0.518 nA from vref, equal to four digits with abstol 1e-10, so abstol stays.

@@ -3,12 +3,14 @@ Comparator clocked 200 times with both inputs at 3.10 mV
 * The latch regenerates from almost no difference on every clock. With the options of the run folder's
 * .spiceinit at "method=gear reltol=1e-4 xtrtol=7" and this 100 ns step ceiling, ngspice 45 stops at
 * 15.35 us, on the 154th clock, with "Timestep too small". Run it from a folder that holds the kit's
-* .spiceinit with the options appended, with PDK=ihp-sg13g2.
+* .spiceinit with the options appended, with PDK=ihp-sg13g2. The comparator is the one of the time
+* when the case was reduced, before its latch capacitors; with them, the case runs through under
+* the old options as well (tests/test_reduced_case.py runs both).
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
-.include ../../cells/comparator.sp
+.include comparator_without_latch_capacitors.sp
 .temp 27
 .param vdd=1.2
 

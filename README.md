@@ -99,14 +99,17 @@ of each scan's own simulated capacitors, each comparator decision as the code st
 pad voltages and the scan and pull signals. The sequence holds equal pads, then the two common-mode
 ends, then a difference held over three scans, a step of one coarse LSB and back.
 
-Block figures from hand runs of the block benches (schematic):
+Block figures from `signoff sim benches/blocks.toml BENCH --corner C` (block benches on the
+schematic; the comparator with the latch capacitors of commit 7929691):
 
-| Block | Figure | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|---|
-| comparator | decision time at 0.30 V / 0.65 V common mode | 1.98 / 2.92 ns | 2.98 / 15.9 ns | 1.46 / 1.75 ns | benches/comparator.sp, before this revision |
-| comparator | input noise, an estimate from .noise | 178 uV | 129 uV | 217 uV | benches/comparator_noise.sp, before this revision |
-| delay_settle | rising delay | 71.1 ns | 102.0 ns | 64.0 ns | `signoff sim benches/blocks.toml delay` at each corner |
-| delay_short | rising / falling delay | 4.57 / 4.42 ns | 9.14 / 8.87 ns | 3.51 / 3.36 ns | `signoff sim benches/blocks.toml delay` at each corner |
+| Block | Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| comparator | decision time at 0.30 V / 0.65 V common mode | 2.15 / 3.13 ns | 3.32 / 16.87 ns | 1.57 / 1.87 ns |
+| comparator | decision time at 0.40 vref | 2.25 ns | 3.60 ns | 1.61 ns |
+| comparator | input noise at 0.49 vref, an estimate from .noise | 175 uV | 128 uV | 214 uV |
+| comparator | offset sigma, 30 samples, at 0.30 / 0.65 / 0.38 V | | 1.46 / 1.30 / 1.38 mV | |
+| delay_settle | rising delay | 71.1 ns | 102.0 ns | 64.0 ns |
+| delay_short | rising / falling delay | 4.57 / 4.42 ns | 9.14 / 8.87 ns | 3.51 / 3.36 ns |
 
 The comparator's noise is an estimate from .noise, because ngspice has no periodic noise analysis.
 The same benches at the crossings of the specification's ranges, and the settling residues, are
