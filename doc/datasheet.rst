@@ -64,8 +64,9 @@ Characteristics
 ---------------
 
 Every figure is simulated on the schematic (hand-written SPICE with junction areas and estimated
-wire loads) in the ``signoff run signoff/suctrak.toml`` of one .ci/run on a clean clone of commit
-bc7f68c, unless its row names another run.
+wire loads), with the fine CDAC as extracted from its layout, in the ``signoff run
+signoff/suctrak.toml`` of one .ci/run on a clean clone of commit e22701e, unless its row names
+another run.
 
 .. list-table::
    :header-rows: 1
@@ -77,24 +78,24 @@ bc7f68c, unless its row names another run.
      - ff_hot
    * - Code change for a +3 pF step at a constant pad sum, less 3 pF over the LSB
      - +-2 LSB
-     - +0.12 LSB
-     - -0.09 LSB
-     - -0.11 LSB
+     - -0.13 LSB
+     - +0.32 LSB
+     - +0.11 LSB
    * - Fine LSB at a pad sum of 18.4 pF
      -
-     - 42.32 fF
-     - 44.72 fF
-     - 39.94 fF
+     - 44.04 fF
+     - 46.39 fF
+     - 41.73 fF
    * - Conversion time of a one-coarse-LSB change, scan edge to done
      - 10 us
-     - 3.42 us
-     - 4.98 us
-     - 3.18 us
+     - 3.33 us
+     - 4.71 us
+     - 3.10 us
    * - Conversion time of an unchanged pad pair (four comparisons)
      -
-     - 0.45 us
-     - 0.68 us
-     - 0.40 us
+     - 0.46 us
+     - 0.69 to 0.70 us
+     - 0.40 to 0.41 us
    * - Mistracks in the tracking sequence (8 conversions)
      - 0
      - 0
@@ -102,9 +103,9 @@ bc7f68c, unless its row names another run.
      - 0
    * - Largest code error against the balance code
      - 2 LSB (mistrack)
-     - 0.52 LSB
-     - 0.97 LSB
-     - 1.18 LSB
+     - 0.64 LSB
+     - 0.50 LSB
+     - 1.04 LSB
    * - Code shift under a 200 mV, 50 kHz common-mode interferer, 2 % pad mismatch
      - 1 LSB
      - 0 LSB
@@ -112,19 +113,20 @@ bc7f68c, unless its row names another run.
      - 0 LSB
    * - Lowest pad voltage when pull falls (14.6 pF pads)
      -
-     - -173 mV
+     - -172 mV
      - -101 mV
-     - -219 mV
+     - -217 mV
    * - Comparator offset sigma, 30 mismatch samples
      - 8 mV
-     - 2.27 mV
+     - 1.68 mV
      -
      -
-   * - Comparator input noise, an estimate from .noise (benches/comparator_noise.sp, hand run)
+   * - Comparator input noise, an estimate from .noise (``signoff sim benches/blocks.toml
+       comparator_noise`` at each corner, commit 7929691)
      -
-     - 0.18 mV rms
+     - 0.17 mV rms
      - 0.13 mV rms
-     - 0.22 mV rms
+     - 0.21 mV rms
 
 Power
 -----
@@ -137,13 +139,13 @@ Power
      - tt
    * - Conversion energy of an unchanged pad pair, both rails
      - 50 pJ
-     - 18.48 pJ
+     - 20.66 pJ
    * - Analog sleep, both rails counted at 1.2 V
      - 8 nW
      - 4.51 nW (3.41 nA from vdd, 0.34 nA from vref)
    * - Analog average at 38 Hz
      -
-     - 5.21 nW
+     - 5.29 nW
    * - Average power with the routed logic
      - 45 nW (25 nW stretch)
      - not measured: the logic has not been through the flow
@@ -156,5 +158,5 @@ Transient
    The track bench at tt from the same run: the code against the balance code of each scan's own
    simulated capacitors, each decision as the code step it made, and the pad voltages.
 
-Not run in this revision: the linearity and the model (no behavioural model yet), the drawn and
-extracted fine CDAC, the wake logic and the logic's flow.
+Not run in this revision: the linearity and the model (no behavioural model yet), the wake logic
+and the logic's flow.

@@ -50,18 +50,18 @@ return to ground at the end of a conversion fires no decision.
 ## Results
 
 The results come from the `signoff run` of both configurations in one .ci/run on a clean clone of
-commit 455a21c on 8 cores. The fine CDAC is simulated as extracted from its layout, every other
+commit e22701e on 8 cores. The fine CDAC is simulated as extracted from its layout, every other
 block on the schematic: hand-written SPICE with junction areas and estimated wire loads. A row's
 worst corner is given, and its margin to the limit.
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst corner, margin |
 |---|---|---|---|---|---|
 | function_tt | 0 mistracks of 8 | 0 | | | tt, met |
-| function | 0 mistracks of 8 | 0 | 0 | stopped at 15.08 us | open at ff_hot (pending) |
+| function | 0 mistracks of 8 | 0 | 0 | 0 | every corner, met |
 | step_3pf | +-2 LSB | -0.13 LSB | +0.32 LSB | +0.11 LSB | ss_cold, 1.68 LSB |
-| coarse_step_time | 10 us | 3.32 us | 4.70 us | stopped | ss_cold, 5.30 us; open at ff_hot (pending) |
+| coarse_step_time | 10 us | 3.33 us | 4.71 us | 3.10 us | ss_cold, 5.29 us |
 | interferer | 1 LSB | 0 LSB | 0 LSB | 0 LSB | every corner, 1 LSB |
-| offset | 8 mV sigma | 2.27 mV, 30 samples | | | tt, 5.73 mV |
+| offset | 8 mV sigma | 1.68 mV, 30 samples | | | tt, 6.32 mV |
 | fine_dnl (cdac_fine) | 1 LSB | 0.080 LSB, 20 samples | | | tt, 0.92 LSB |
 | power | 45 nW | 5.29 nW analog, logic missing | | | open: the routed logic's power comes with the flow |
 | dnl, inl, model_agreement, logic and flow rows | | not built | | | open |
@@ -70,27 +70,32 @@ Other figures of the same run:
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| largest code error against the balance code | 0.64 LSB | 0.50 LSB | | track |
-| lowest pad voltage (pad_min_mv) | -172 mV | -101 mV | | track (14.6 pF scan) |
+| largest code error against the balance code | 0.64 LSB | 0.50 LSB | 1.04 LSB | track |
+| lowest pad voltage (pad_min_mv) | -172 mV | -101 mV | -217 mV | track (14.6 pF scan) |
 | fine LSB at a pad sum of 18.4 pF | 44.04 fF | 46.39 fF | 41.73 fF | step |
-| conversion energy of an unchanged pad pair | 20.58 pJ | | | power |
+| conversion energy of an unchanged pad pair | 20.66 pJ | | | power |
 | analog sleep, both rails at 1.2 V | 4.51 nW (3.41 nA vdd, 0.34 nA vref) | | | power |
 | analog average at 38 Hz | 5.29 nW | | | power |
 
-The track bench at ff_hot stopped in the simulator at 15.08 us, while the comparator regenerated
-from half an LSB at the first decision of its second scan (design notes, Transient runs), so
-function and coarse_step_time have no figure there and stand in signoff/pending for that corner.
-It ran through at ff_hot in the run of bc7f68c, before the extracted array came in, with 0
-mistracks and 3.18 us. Every other converter bench ran to its end at every corner. The fine LSB
-is about 4 % larger than on the schematic, because the drawn unit carries 0.36 fF of wiring
-between its plates. The planted faults, ungated_plates (plate drivers that ignore pull) and
-neighbour_bit_unit (a layout slip), are both caught. What is still open stands in
-signoff/pending with its reason, so the converter's run ends in `SIGNOFF OPEN`, the fine CDAC's
-in `SIGNOFF PASS`, and .ci/run ends with pytest's `31 passed`. The fault moves step_3pf to
--39.7 to -44.8 LSB over the corners. The whole .ci/run took 58 minutes (3498 s) on 8 cores, with
-two other simulations sharing the machine, against an aim of 30 minutes: the spec checks took 43
-minutes, because the track bench at ss_cold alone runs about 40 minutes on one core with the
-extracted array, and the fault reruns the step bench at every corner after them (14 minutes).
+Every converter bench ran to its end at every corner. The track bench at ff_hot had stopped in the
+simulator at 15.08 us in the two runs before, while the comparator's latch regenerated at the
+first decision of its second scan; a 9 fF capacitor on each latch node lets the solver follow the
+regeneration (design notes, Transient runs), at 1.0 ns more decision time at ss_cold. The
+offset fell from 2.27 mV to 1.68 mV in the same revision, which also capped the offset bench's
+step at 0.1 ns (it had stopped in the simulator at ss_cold without the cap). The fine LSB is about
+4 % larger than on the schematic, because the drawn unit carries 0.36 fF of wiring between its
+plates. The planted faults, ungated_plates (plate drivers that ignore pull) and
+neighbour_bit_unit (a layout slip), are both caught: the first moves step_3pf to -39.7, -42.1 and
+-44.8 LSB at ss_cold, tt and ff_hot, the second fine_dnl to 1.96 to 2.00 LSB. What is still open
+stands in signoff/pending with its reason, so the converter's run ends in `SIGNOFF OPEN`, the fine
+CDAC's in `SIGNOFF PASS`, and .ci/run ends with pytest's `32 passed`.
+
+The whole .ci/run took 56 minutes (3358 s) on 8 cores with nothing else running, against the
+specification's aim of 30 minutes: the spec checks took 37 minutes (2243 s) and the fault, which
+reruns the step bench at every corner after them, 16 minutes (975 s). The track bench at ss_cold
+alone ran 31 minutes on one core in a `signoff sim` of the same netlists (144,000 time points),
+and each comparison costs about 700 time points, most of them around the logic's handshake
+(design notes, Transient runs), so that bench sets the length of the spec checks.
 
 ![Track bench at tt](doc/track_tt.png)
 
