@@ -131,7 +131,7 @@ placed point-symmetric about the centre. A ring of 52 dummies and the core's two
 tied to vss. Each side's top plates are TopMetal2 straps on one bus, and every unit's bottom plate
 reaches its bit through the same Metal4 stub and Metal3 tracks of equal length, so every bit sees
 the same wiring. signoff/cdac_fine.toml holds the array to zero DRC errors, an LVS match, and
-fine_dnl on the extracted, mismatched pair. In the `signoff run` of CI (commit 7119ea5) it passed
+fine_dnl on the extracted, mismatched pair. In the `signoff run` of CI (commit e22701e) it passed
 all three, fine_dnl at most 0.080 LSB over 20 samples at tt, and the planted layout fault (a
 unit of bit 1 wired to bit 2) was caught at 2.0 LSB. `signoff run` draws the mismatch samples at
 tt only, so the other corners come from `signoff sim signoff/cdac_fine.toml bits --corner C
