@@ -142,6 +142,17 @@ The comparator's regeneration stopped the track bench at ff_hot
    ff_hot with 0, 0.1, 0.3 and 1 mV between the inputs, ran through 200 clocks without the
    capacitors, so the stop needs the converter's time points and has no reduced case.
 
+The offset bench stopped at the common-mode ends
+   Symptom: with ngspice's default step ceiling of 1 ns, the offset bench at ss_cold stopped with
+   "Timestep too small" while the latch regenerated, in 5 of 30 mismatch samples at 0.65 V and 2
+   of 30 at 0.38 V, and with a 0.5 ns ceiling in 1 of 30 at 0.30 V. These counts come from runs of
+   the previous session, on the comparator before its latch capacitors; they were not repeated.
+   Cause: the same as the regeneration note above, a latch regeneration taken at a step longer
+   than its time constant, here with nothing else in the deck to hold the step short.
+   Fix: the bench caps its step at 0.1 ns. With the cap and the latch capacitors, the 90 samples
+   at ss_cold at 0.30, 0.65 and 0.38 V and the 30 samples of the offset row at tt in CI (commit
+   e22701e) all ran to their end.
+
 Timestep too small at a scan edge
    Cause: the finger-noise source steps every few hundred nanoseconds, and a step that fell at the
    same time as a corner of the scan or reset source stopped the solver.
