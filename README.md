@@ -105,7 +105,9 @@ pad voltages and the scan and pull signals. The sequence holds equal pads, then 
 ends, then a difference held over three scans, a step of one coarse LSB and back.
 
 Block figures from `signoff sim benches/blocks.toml BENCH --corner C` (block benches on the
-schematic; the comparator with the latch capacitors of commit 7929691):
+schematic): the comparator's with the latch capacitors of commit 7929691, the delay chains' from
+the runs of commit bc7f68c (their cells have not changed since; ss_cold and ff_hot were run again
+on commit 9a48bf6 and gave 102.0 and 64.0 ns):
 
 | Block | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
