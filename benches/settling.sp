@@ -40,7 +40,7 @@ Csmooth2 finger2 0 10p
 xfront pad1 pad2 reset pull vref vdd 0 pad_frontend
 xcoarse pad1 pad2 c1_3 c1_2 c1_1 c1_0 c2_3 c2_2 c2_1 c2_0 cdac_coarse
 xfine pad1 pad2 f1_5 f1_4 f1_3 f1_2 f1_1 f1_0 f2_5 f2_4 f2_3 f2_2 f2_1 f2_0 0 cdac_fine
-xdriver code_9 code_8 code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0 pull
+xdriver code_n_9 code_n_8 code_n_7 code_n_6 code_n_5 code_n_4 code_n_3 code_n_2 code_n_1 code_n_0 pull
 + c1_3 c1_2 c1_1 c1_0 c2_3 c2_2 c2_1 c2_0 f1_5 f1_4 f1_3 f1_2 f1_1 f1_0 f2_5 f2_4 f2_3 f2_2 f2_1 f2_0
 + vref vdd 0 cdac_driver
 xcomp pad1 pad2 clk outp outn vdd 0 comparator
@@ -63,28 +63,29 @@ xistrobe clk strobe_bar vdd 0 sg13g2_inv_2
 
 * CODE
 * 272 (coarse 8, fine 16), 273 at lsb_at, 318 (coarse 8, fine 62) at approach and 319 (coarse 9,
-* fine 31) at toggle. Coarse bits 2 and 1 stay low and coarse bit 3 and fine bit 4 stay high.
-Vcoarse3 coarse3_bar 0 dc 0
-Vcoarse2 coarse2_bar 0 dc {vdd}
-Vcoarse1 coarse1_bar 0 dc {vdd}
-Vcoarse0 coarse0_bar 0 pwl(0 {vdd} {toggle} {vdd} {toggle + edge} 0)
-Vfine5 fine5_bar 0 pwl(0 {vdd} {approach} {vdd} {approach + edge} 0 {toggle} 0 {toggle + edge} {vdd})
-Vfine4 fine4_bar 0 dc 0
-Vfine3 fine3_bar 0 pwl(0 {vdd} {approach} {vdd} {approach + edge} 0)
-Vfine2 fine2_bar 0 pwl(0 {vdd} {approach} {vdd} {approach + edge} 0)
-Vfine1 fine1_bar 0 pwl(0 {vdd} {approach} {vdd} {approach + edge} 0)
-Vfine0 fine0_bar 0 pwl(0 {vdd} {lsb_at} {vdd} {lsb_at + edge} 0
-+ {approach} 0 {approach + edge} {vdd} {toggle} {vdd} {toggle + edge} 0)
-xic3 code_9 coarse3_bar vdd 0 sg13g2_inv_1
-xic2 code_8 coarse2_bar vdd 0 sg13g2_inv_1
-xic1 code_7 coarse1_bar vdd 0 sg13g2_inv_1
-xic0 code_6 coarse0_bar vdd 0 sg13g2_inv_1
-xif5 code_5 fine5_bar vdd 0 sg13g2_inv_1
-xif4 code_4 fine4_bar vdd 0 sg13g2_inv_1
-xif3 code_3 fine3_bar vdd 0 sg13g2_inv_1
-xif2 code_2 fine2_bar vdd 0 sg13g2_inv_1
-xif1 code_1 fine1_bar vdd 0 sg13g2_inv_1
-xif0 code_0 fine0_bar vdd 0 sg13g2_inv_1
+* fine 31) at toggle. Coarse bits 2 and 1 stay low and coarse bit 3 and fine bit 4 stay high. Each
+* source stands for the logic's code pin, and a kit inverter hands cdac_driver the inverted bit.
+Vcoarse3 coarse_3 0 dc {vdd}
+Vcoarse2 coarse_2 0 dc 0
+Vcoarse1 coarse_1 0 dc 0
+Vcoarse0 coarse_0 0 pwl(0 0 {toggle} 0 {toggle + edge} {vdd})
+Vfine5 fine_5 0 pwl(0 0 {approach} 0 {approach + edge} {vdd} {toggle} {vdd} {toggle + edge} 0)
+Vfine4 fine_4 0 dc {vdd}
+Vfine3 fine_3 0 pwl(0 0 {approach} 0 {approach + edge} {vdd})
+Vfine2 fine_2 0 pwl(0 0 {approach} 0 {approach + edge} {vdd})
+Vfine1 fine_1 0 pwl(0 0 {approach} 0 {approach + edge} {vdd})
+Vfine0 fine_0 0 pwl(0 0 {lsb_at} 0 {lsb_at + edge} {vdd}
++ {approach} {vdd} {approach + edge} 0 {toggle} 0 {toggle + edge} {vdd})
+xic3 code_n_9 coarse_3 vdd 0 sg13g2_inv_1
+xic2 code_n_8 coarse_2 vdd 0 sg13g2_inv_1
+xic1 code_n_7 coarse_1 vdd 0 sg13g2_inv_1
+xic0 code_n_6 coarse_0 vdd 0 sg13g2_inv_1
+xif5 code_n_5 fine_5 vdd 0 sg13g2_inv_1
+xif4 code_n_4 fine_4 vdd 0 sg13g2_inv_1
+xif3 code_n_3 fine_3 vdd 0 sg13g2_inv_1
+xif2 code_n_2 fine_2 vdd 0 sg13g2_inv_1
+xif1 code_n_1 fine_1 vdd 0 sg13g2_inv_1
+xif0 code_n_0 fine_0 vdd 0 sg13g2_inv_1
 
 * WIRE LOADS
 * The top cell's values.
@@ -116,22 +117,22 @@ XCWclk clk 0 cparasitic c=10f
 XCWoutp outp 0 cparasitic c=5f
 XCWoutn outn 0 cparasitic c=5f
 XCWsamp sampled 0 cparasitic c=5f
-XCWcd9 code_9 0 cparasitic c=8f
-XCWcd8 code_8 0 cparasitic c=8f
-XCWcd7 code_7 0 cparasitic c=8f
-XCWcd6 code_6 0 cparasitic c=8f
-XCWcd5 code_5 0 cparasitic c=8f
-XCWcd4 code_4 0 cparasitic c=8f
-XCWcd3 code_3 0 cparasitic c=8f
-XCWcd2 code_2 0 cparasitic c=8f
-XCWcd1 code_1 0 cparasitic c=8f
-XCWcd0 code_0 0 cparasitic c=8f
+XCWcd9 code_n_9 0 cparasitic c=8f
+XCWcd8 code_n_8 0 cparasitic c=8f
+XCWcd7 code_n_7 0 cparasitic c=8f
+XCWcd6 code_n_6 0 cparasitic c=8f
+XCWcd5 code_n_5 0 cparasitic c=8f
+XCWcd4 code_n_4 0 cparasitic c=8f
+XCWcd3 code_n_3 0 cparasitic c=8f
+XCWcd2 code_n_2 0 cparasitic c=8f
+XCWcd1 code_n_1 0 cparasitic c=8f
+XCWcd0 code_n_0 0 cparasitic c=8f
 
 .csparam half={vdd / 2} start={start} decision={decision} toggle={toggle} hold={hold}
 .csparam lsb_at={lsb_at} approach={approach} stop={stop}
 
 .control
-save v(pad1) v(pad2) v(req) v(sampled) v(pull) v(code_0) v(code_6)
+save v(pad1) v(pad2) v(req) v(sampled) v(pull) v(code_n_0) v(code_n_6)
 tran 0.1n $&stop
 
 let pad_difference = v(pad1) - v(pad2)

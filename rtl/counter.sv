@@ -4,39 +4,41 @@
 module counter (
   input  logic       clk,
   input  logic       rst_n,
-  input  logic       up,
-  input  logic       down,
+  input  logic       step,        // move one LSB on this edge
+  input  logic       up,          // direction of the move
   output logic [3:0] coarse,
   output logic [5:0] fine,
-  output logic       at_top,     // code 543
-  output logic       at_bottom   // code 0
+  output logic       saturated    // code 543 going up, or 0 going down
 );
 
-  localparam logic [3:0] COARSE_MID = 4'd8;
-  localparam logic [5:0] FINE_MID   = 6'd16;
+  logic [5:0] fine_same;   // fine bit equals the carry value of the direction
+  logic [3:0] coarse_same;
+  logic [5:0] fine_carry;
+  logic [3:0] coarse_carry;
+  logic       toggle;      // coarse moves, fine is recentred
 
-  assign at_top    = (coarse == 4'd15) && (fine == 6'd63);
-  assign at_bottom = (coarse == 4'd0) && (fine == 6'd0);
+  assign fine_same   = fine ~^ {6{up}};
+  assign coarse_same = coarse ~^ {4{up}};
 
-  // A carry moves the fine code by 31 the other way, so every step is exactly one LSB.
+  always_comb begin
+    fine_carry[0] = 1'b1;
+    for (int i = 1; i < 6; i++) fine_carry[i] = fine_carry[i-1] & fine_same[i-1];
+    coarse_carry[0] = 1'b1;
+    for (int i = 1; i < 4; i++) coarse_carry[i] = coarse_carry[i-1] & coarse_same[i-1];
+  end
+
+  assign saturated = (&fine_same) & (&coarse_same);
+  assign toggle    = (&fine_same[5:1]) & !(&coarse_same);
+
+  // A carry from fine 62 or 63 leaves 31 or 32, and a borrow from 1 or 0 leaves 32 or 31. Both are
+  // the plain count with bit 5 flipped, so every step is exactly one LSB.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      coarse <= COARSE_MID;
-      fine   <= FINE_MID;
-    end else if (up && !down) begin
-      if (fine >= 6'd62 && coarse != 4'd15) begin
-        coarse <= coarse + 4'd1;
-        fine   <= fine - 6'd31;
-      end else if (fine != 6'd63) begin
-        fine <= fine + 6'd1;
-      end
-    end else if (down && !up) begin
-      if (fine <= 6'd1 && coarse != 4'd0) begin
-        coarse <= coarse - 4'd1;
-        fine   <= fine + 6'd31;
-      end else if (fine != 6'd0) begin
-        fine <= fine - 6'd1;
-      end
+      coarse <= 4'd8;
+      fine   <= 6'd16;
+    end else if (step && !saturated) begin
+      fine   <= fine ^ {fine_carry[5] ^ toggle, fine_carry[4:0]};
+      coarse <= coarse ^ ({4{toggle}} & coarse_carry);
     end
   end
 

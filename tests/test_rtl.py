@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-RTL = [ROOT / "rtl" / name for name in ("counter.sv", "tracker.sv", "suctrak_logic.sv")]
+RTL = [ROOT / "rtl" / name for name in ("counter.sv", "tracker.sv", "wake.sv", "suctrak_logic.sv")]
 
 
 def simulate(bench, folder):

@@ -3,10 +3,10 @@
 
 module tb_counter;
 
-  logic       clk = 1'b0, rst_n = 1'b1, up = 1'b0, down = 1'b0;
+  logic       clk = 1'b0, rst_n = 1'b1, step = 1'b0, up = 1'b0;
   logic [3:0] coarse;
   logic [5:0] fine;
-  logic       at_top, at_bottom;
+  logic       saturated;
   int         failures = 0;
   int         code, previous;
 
@@ -14,11 +14,10 @@ module tb_counter;
 
   task automatic pulse(input logic go_up);
     up = go_up;
-    down = !go_up;
+    step = 1'b1;
     #1 clk = 1'b1;
     #1 clk = 1'b0;
-    up = 1'b0;
-    down = 1'b0;
+    step = 1'b0;
   endtask
 
   task automatic expect_code(input int coarse_want, input int fine_want, input string what);
@@ -57,7 +56,10 @@ module tb_counter;
       previous = code;
     end
     expect_code(15, 63, "top saturation");
-    if (!at_top) begin $display("FAIL at_top low at 543"); failures++; end
+    up = 1'b1;
+    #1 if (!saturated) begin $display("FAIL not saturated going up at 543"); failures++; end
+    up = 1'b0;
+    #1 if (saturated) begin $display("FAIL saturated going down at 543"); failures++; end
     for (int i = 0; i < 700; i++) begin
       pulse(1'b0);
       code = 32 * coarse + fine;
@@ -68,7 +70,16 @@ module tb_counter;
       previous = code;
     end
     expect_code(0, 0, "bottom saturation");
-    if (!at_bottom) begin $display("FAIL at_bottom low at 0"); failures++; end
+    up = 1'b0;
+    #1 if (!saturated) begin $display("FAIL not saturated going down at 0"); failures++; end
+    up = 1'b1;
+    #1 if (saturated) begin $display("FAIL saturated going up at 0"); failures++; end
+
+    // NO MOVE WITHOUT STEP
+    previous = 32 * coarse + fine;
+    #1 clk = 1'b1;
+    #1 clk = 1'b0;
+    if (32 * coarse + fine != previous) begin $display("FAIL the code moved without step"); failures++; end
 
     $display("counter failures = %0d", failures);
     $finish;

@@ -3,10 +3,10 @@
 
 module tb_tracker;
 
-  logic [5:0]  in_bits;
-  logic [27:0] out_bits;
-  logic        rst_n = 1'b1, scan = 1'b0, outp = 1'b0, outn = 1'b0, tick = 1'b0, sampled = 1'b0;
-  logic        reset, pull, run, req, step, strobe, done, overrun;
+  logic        rst_n = 1'b1, scan = 1'b0, outp = 1'b0, outn = 1'b0, tick = 1'b0, sampled = 1'b0, ack = 1'b0;
+  logic [5:0]  threshold = 6'd0;
+  logic        reset_n, pull_n, run_n, req_n, step_n, strobe_n;
+  logic        reset, pull, run, req, step, strobe, done, overrun, wake;
   logic [3:0]  coarse;
   logic [5:0]  fine;
   real         balance = 271.5;
@@ -16,18 +16,9 @@ module tb_tracker;
   logic        last_up;
   realtime     pull_fell, reset_rose;
 
-  assign in_bits = {rst_n, scan, outp, outn, tick, sampled};
-  logic [15:0] analog_bits;
-  logic [9:0]  code_pins;
+  assign {reset, pull, run, req, step, strobe} = ~{reset_n, pull_n, run_n, req_n, step_n, strobe_n};
 
-  assign {analog_bits, code_pins, done, overrun} = out_bits;
-  assign {reset, pull, run, req, step, strobe, coarse, fine} = ~analog_bits;
-  always @(code_pins) #1 if (code_pins !== {coarse, fine}) begin
-    $display("FAIL code pins %b against %b", code_pins, {coarse, fine});
-    failures++;
-  end
-
-  suctrak_logic dut (.in_bits, .out_bits);
+  suctrak_logic dut (.*);
 
   // ANALOG STAND-IN
   always @(step) tick <= #5 step && run;
@@ -75,7 +66,7 @@ module tb_tracker;
   initial begin
     #5 rst_n = 1'b0;
     #10 rst_n = 1'b1;
-    #10;
+    #200;
     if (!reset || pull || run || done || overrun) begin
       $display("FAIL idle outputs after reset");
       failures++;
