@@ -2,23 +2,30 @@
 
 PYTHON ?= python3
 CONFIG := signoff/suctrak.toml
-RTL := rtl/counter.sv rtl/tracker.sv rtl/suctrak_logic.sv
+RTL := rtl/counter.sv rtl/tracker.sv rtl/wake.sv rtl/suctrak_logic.sv
+COSIM := $(RTL) rtl/suctrak_cosim.sv
 
-.PHONY: all logic layout extracted crossings tables track hand test unit signoff clean tools deps
+.PHONY: all logic leakage layout extracted crossings tables track hand test unit signoff clean tools deps
 
 all: logic
 
 tools:
-	@for tool in iverilog vvp ngspice signoff $(PYTHON); do \
+	@for tool in iverilog vvp ngspice yosys signoff $(PYTHON); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/ihp-sg13g2" || { echo "missing kit: set PDK_ROOT to the folder that holds ihp-sg13g2" >&2; exit 1; }
 
 # LOGIC FOR CO-SIMULATION
-logic: build/suctrak_logic.vvp
+logic: build/suctrak_cosim.vvp
 
-build/suctrak_logic.vvp: $(RTL) | tools
+build/suctrak_cosim.vvp: $(COSIM) | tools
 	mkdir -p build
-	iverilog -g2012 -o $@ $(RTL)
+	iverilog -g2012 -o $@ $(COSIM)
+
+# LEAKAGE OF THE LOGIC
+# A quick synthesis onto the kit's cells, with the Liberty leakage at typical, slow and fast. A
+# design aid that gates nothing: the routed logic's figure comes from the flow.
+leakage: | tools
+	$(PYTHON) scripts/leakage.py
 
 # FINE CDAC LAYOUT
 # Always redrawn, since a planted layout fault patches the script in a copy of the project.
@@ -76,6 +83,18 @@ crossings: logic
 	done; wait
 	@for log in build/crossings/*.log; do head -n 1 $$log; done
 	@! ls build/crossings/*.failed 2>/dev/null
+
+# MODEL
+# The real-number model around the logic: the track sequence at typical, and the linearity sweep's
+# image for the linearity bench. The co-simulation wrapper stays out, since it is a second top.
+.PHONY: model
+MODEL_SOURCES := $(filter-out rtl/suctrak_cosim.sv,$(wildcard rtl/*.sv)) $(wildcard model/*.sv)
+
+model:
+	mkdir -p build/model
+	iverilog -g2012 -s tb_track -o build/model/track.vvp $(MODEL_SOURCES)
+	iverilog -g2012 -s tb_linearity -o build/model/linearity.vvp $(MODEL_SOURCES)
+	vvp -n build/model/track.vvp +params=model/typical.params
 
 # TESTS
 deps:
