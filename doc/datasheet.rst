@@ -29,7 +29,8 @@ Pins
      - a rising edge starts a conversion; a falling edge ends an unfinished one with ``overrun``
    * - ``rst_n``
      - input
-     - loads the mid-scale code 272 (coarse 8, fine 16)
+     - loads the mid-scale code 272 (coarse 8, fine 16); during a conversion it drops the plates at
+       once and closes the reset switches after the settling delay
    * - ``coarse[3:0]``, ``fine[5:0]``
      - output
      - code n = 32 coarse + fine, 0 to 543
@@ -39,8 +40,15 @@ Pins
    * - ``overrun``
      - output
      - high from an aborted conversion to the next ``scan`` edge
-
-The wake logic (``wake``, ``ack``, ``threshold``) is not part of this revision.
+   * - ``wake``
+     - output
+     - high from the conversion whose sum reaches ``threshold`` until ``ack``
+   * - ``ack``
+     - input
+     - clears ``wake`` at once, also between scans
+   * - ``threshold[5:0]``
+     - input
+     - wake threshold in fine LSBs; 0 disables wake
 
 Transfer
 --------
@@ -59,6 +67,27 @@ change is smaller by T/(T + 1.5 pF) for 3 pF.
 The fine counter is recentred on every coarse toggle: an up-step from fine 62 gives coarse + 1 and
 fine 31, a down-step from fine 1 gives coarse - 1 and fine 32, so every step is one LSB. At coarse
 15 and 0 the fine counter saturates at 63 and 0.
+
+Wake
+----
+
+``wake`` tells a sleeping controller that a pad is being touched. It sums the net steps of
+consecutive conversions that move the code the same way, so a touch that lands over several scans
+still wakes the controller, while slow drift, which leaves conversions with no net step between its
+steps, never does.
+
+- A conversion that moves the code the same way as the sum adds its net step.
+- A conversion that moves it the other way restarts the sum at its own net step.
+- A conversion with no net step clears the sum.
+- ``wake`` rises at the end of the conversion whose sum reaches ``threshold`` in size, and stays
+  high until ``ack``. The sum then goes on, so a touch that keeps moving the code wakes again.
+- The first conversion after ``rst_n`` is not counted, and a ``threshold`` of 0 disables wake.
+- An aborted conversion counts like a finished one.
+
+A conversion's net step is taken as its first run less the step that its first reversal takes
+back, which is its net step for the run-then-alternate decisions of a tracking conversion. Where
+comparator noise lengthens a later run, the sum can differ from the true net step by that run's
+extra steps.
 
 Characteristics
 ---------------

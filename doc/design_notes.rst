@@ -39,6 +39,47 @@ The meters read nothing
    vector".
    Fix: the meters are measured right after the transient, before ``linearize``.
 
+The logic's leakage filled its budget before wake
+   Cause: at 38 Hz the logic is idle for all but a few microseconds of each scan, so its power is
+   the Liberty leakage of its cells. Tracker and counter of commit 16abdf9 synthesised to 161
+   cells with 22 registers, 26.7 nW at typical, which was already the whole budget of the routed
+   logic before wake, the clock tree and any cell that the flow adds. About half of it was gates
+   that held registers, decoded the state and compared codes.
+   What was tried, each measured with ``make leakage`` (yosys onto the kit's cells, the sum of the
+   typical Liberty's cell_leakage_power):
+
+   - A rewrite with wake (35.15 nW, 200 cells, 28 registers). The counter moves by plain counting
+     with bit 5 of the fine code flipped on a coarse toggle, which is exactly the reload to 31 or 32,
+     and saturation comes from the same direction chain as the carries. Wake held its sum in a
+     6-bit magnitude and compared it with the threshold.
+   - done and overrun decoded from the state and a 2-bit outcome, which also tells wake whether
+     the conversion is the first after reset, and the wake sum counted down from the threshold so
+     that the comparator became a zero test (33.34 nW, 189 cells, 27 registers). This is the logic
+     as built.
+   - A latch clock gate on the wake registers, to drop their hold logic (34.11 nW, 195 cells), and
+     the comparator's valid as an OR instead of an XOR (no change). Neither was kept.
+
+   The 19 nW that the 25 nW stretch needs is not reached. The registers alone are 13.8 nW
+   (27 at 0.51 nW), and the ten-bit up/down counter costs about 7 nW of gates, because every bit
+   needs its direction, its carry and its toggle. The routed figure comes with the flow.
+
+A reset during a conversion would have grounded the pads under the pulled plates
+   Cause: the tracker reset into its idle state, in which the reset switches are closed, so
+   rst_n falling with the plates pulled closed the switches as pull fell, the case of the pads
+   driven about 0.6 V below ground.
+   Fix: reset lands in DRAIN. pull and req fall at once, the comparator resets, and the settling
+   delay then times the pads' return before the switches close, as at the end of every conversion.
+   The handshake's step is held low during reset, so the short chain does not ring while reset
+   holds the state. The pads float for the length of the reset pulse and the settling delay after
+   it. The logic bench resets the logic in the middle of a conversion and checks the order.
+
+done rose after a reset that ended no conversion
+   Cause: in the first cut of the lean tracker a flag set in WAIT marked that a conversion had
+   ended, and the path out of reset also passes WAIT, so done rose about 80 ns after reset. The
+   tracker testbench found it.
+   Fix: a 2-bit outcome (no conversion yet, the first running, finished, aborted) that changes
+   only outside ARMED and ENDED, so done and overrun follow the state alone and never glitch.
+
 Transient runs
 --------------
 
@@ -172,8 +213,12 @@ The solver decided the comparator
 
 The whole circuit spent a quarter of its time in kit buffers
    Cause: each logic output passed a two-stage buffer, and the code pins had buffers of their own.
-   Fix: the logic hands out the analog-bound bits inverted and a kit inverter restores each one,
-   and the code pins take the bridge's output directly.
+   Fix: one kit inverter between the logic and each analog input. At first the co-simulation
+   wrapper inverted the bits for it, which the synthesised logic would have had to pay for in
+   cells. Now the logic's own control outputs are active low (reset_n, pull_n, run_n, req_n,
+   step_n, strobe_n), its code leaves in true polarity for the controller, and cdac_driver takes
+   the inverted code from its kit inverter, so no bit is inverted twice and the wrapper is wiring
+   only.
 
 Pad excursion
 -------------

@@ -159,11 +159,12 @@ def test_track_sequence_matches_the_deck_and_tracks(images):
     total1, total2 = (sensor + cz + cdac + parasitic for sensor in sensors(4))
     balance = ((cz + cdac) * total1 - cz * total2) / (total1 + total2)
     # The code does not say how it splits into coarse and fine, and the two ways differ by
-    # (Cc - 32 Cf) / Cf, 0.004 LSB at typical.
+    # (Cc - 32 Cf) / Cf, about 0.01 LSB at typical.
     code = int(rows[3][6])
     error = (code // 32 * coarse + code % 32 * fine - balance) / fine
-    assert float(rows[3][8]) == pytest.approx(error, abs=0.01)
-    assert float(rows[3][7]) == pytest.approx(code - error, abs=0.01)
+    split = abs(coarse - 32 * fine) / fine + 0.006
+    assert float(rows[3][8]) == pytest.approx(error, abs=split)
+    assert float(rows[3][7]) == pytest.approx(code - error, abs=split)
     assert 288 <= code < 320
 
     assert re.search(r"(?m)^conversions = 8$", text)
@@ -314,16 +315,18 @@ def test_conversions_follow_each_bit_of_both_sides(images, tmp_path):
 # PARAMETER FILE
 
 @pytest.mark.parametrize("change, word", [
-    (lambda text: text.replace("fine2_4 = ", "# fine2_4 = "), "fine2_4"),
-    (lambda text: text.replace("decide_ns = 2.2", "decide_ns = 2.2ns"), "decide_ns"),
-    (lambda text: text.replace("cz1 = 9.2e-12", "cz1 9.2e-12"), "name = value"),
-    (lambda text: text.replace("offset = 0", "offset ="), "name = value"),
+    (lambda text: re.sub(r"(?m)^fine2_4 = ", "# fine2_4 = ", text), "fine2_4"),
+    (lambda text: re.sub(r"(?m)^(decide_ns = \S+)$", r"\1ns", text), "decide_ns"),
+    (lambda text: re.sub(r"(?m)^cz1 = ", "cz1 ", text), "name = value"),
+    (lambda text: re.sub(r"(?m)^offset = \S+$", "offset =", text), "name = value"),
     (lambda text: text + "cz3 = 1e-12\n", "cz3"),
     (lambda text: text + "vref = 1.0\n", "vref"),
 ], ids=["missing", "unit_suffix", "no_equals", "no_value", "unknown", "twice"])
 def test_bad_parameter_file_stops_the_run(images, tmp_path, change, word):
     params = tmp_path / "bad.params"
-    params.write_text(change(TYPICAL.read_text()))
+    text = TYPICAL.read_text()
+    assert change(text) != text
+    params.write_text(change(text))
     result = run(images["tb_track"], f"+params={params}")
     assert result.returncode != 0
     assert "conversions =" not in result.stdout
