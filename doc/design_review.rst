@@ -84,7 +84,8 @@ First review
      - minor
      - Sign and magnitude, 0 disables, first conversion not counted, counting across
        conversions that move the same way.
-     - wake logic and its bench, not built yet
+     - logic bench (row logic_bench): first conversion after reset, a touch over several scans,
+       slow drift, threshold 0
    * - R12
      - Drivers sized for 5 ns leak about 6 nW.
      - minor
@@ -126,7 +127,7 @@ Second review
      - serious
      - A conversion that moves the other way loads its own net steps into the sum, and only a
        conversion with no net step clears it. The logic bench gets the sequence -1, +71, 0.
-     - wake logic and logic bench, not built yet
+     - logic bench (row logic_bench), case -1, +71, 0 at threshold 63
 
 Review of the first landed circuit
 ----------------------------------
@@ -172,3 +173,103 @@ by conversion.
      - The swing is bounded in the design notes (Pad excursion). It reached -315 mV at ff_hot,
        so the Cz driver NMOS was halved to 2 um, which slows Cz's fall.
      - pad_min_mv printed by the track bench at every corner
+
+Review of the drawn fine CDAC and the corners
+---------------------------------------------
+
+The landed netlists, the layout script and its plot, the configurations and the pending list were
+read, and the track waveforms of a clean-clone CI run at tt were followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - Tracker and counter synthesised to 161 cells with 22 registers, 26.7 nW at typical by the
+       Liberty, the whole budget of the routed logic before wake, the clock tree and the flow's
+       own cells.
+     - serious
+     - A lean rewrite with wake: the counter's carry is the plain count with one bit flipped,
+       done and overrun come from the state, wake counts down from its threshold. 33.34 nW with
+       wake (189 cells, 27 registers), against 19 nW aimed at; three attempts are in the design
+       notes. No port buffers and no hold delay cells in the flow.
+     - ``make leakage`` (a design aid); the flow's cell count and the power rows come with the
+       flow, not built yet
+   * - R18
+     - CI took 59.5 minutes and is bound by its CPU time (440 CPU-minutes), and a staircase of
+       about 455 comparisons on transistors would add about 114 minutes at ss_cold.
+     - serious
+     - Cut the cost of a comparison and of idle time, and choose staircase levels that switch
+       every coarse bit both ways in fewer comparisons.
+     - CI wall time and the staircase bench, not built yet
+   * - R19
+     - The stock flow buffers ports, builds a clock tree and repairs hold with delay cells, all of
+       it leakage for the whole scan period.
+     - minor
+     - The flow script reports the cells that it added, and the logic's power from the logic
+       bench's activity.
+     - flow bench and power bench, not built yet
+
+Review of the plan for the model, logic and flow
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - A coarse unit one fine unit small gives a DNL of -0.5 LSB, and every coarse unit small
+       exactly -1.0, so a model fault that narrows codes can never fail the dnl row.
+     - serious
+     - The model fault widens codes: every coarse unit drawn about 34 fine units large.
+     - the fault wide_coarse_units under the linearity bench (dnl_lsb 1.84 to 1.93 LSB over 20
+       samples at tt in a signoff sim of the patched copy)
+   * - R21
+     - The only comparator offset that CI computed was the offset row's sigma at tt, so a model
+       given it would move every balance by about 2 LSB against nominal transistors at ss_cold.
+     - serious
+     - Each bench that uses the model simulates the comparator alone with its pad load at its
+       own corner and sample and finds its offset by bisection. The model has no noise, because
+       the transistors are silent in transient.
+     - linearity bench (offset_mv printed with every sample)
+   * - R22
+     - With the slow and fast Liberty only and clock activity taken from the clock's period, the
+       flow's own power report would read microwatts.
+     - serious
+     - The power comes from an OpenSTA session of its own with the typical Liberty and every pin
+       annotated from the logic bench's VCD.
+     - power bench, not built yet
+   * - R23
+     - rst_n falling in a conversion closed the reset switches as pull fell, the case of R5, and
+       an ack pulse between scans, with no tick, would be lost.
+     - minor
+     - Reset lands in DRAIN, so the switches close after pull has fallen and the settling delay
+       has run. ack clears wake through the register's asynchronous reset.
+     - logic bench: a reset in a conversion, ack between scans and during a conversion; the
+       reset test in Icarus
+   * - R24
+     - The flow bench and the power bench would each run the flow in one fixed folder, side by
+       side.
+     - minor
+     - Each run works under its own run folder.
+     - flow bench and power bench, not built yet
+   * - R25
+     - A conversion about 9 pF from balance lands about 2 LSB above the balance code of its own
+       capacitors at ff_hot, because the balance counted the fine array's top-plate wiring as
+       switched capacitance and took one unit for coarse and fine.
+     - serious
+     - The balance code takes switched capacitance only, coarse and fine units apart, and a
+       conversion's error is the capacitance between its code and the balance, in fine units.
+       The wiring goes with the pad parasitic. The step bench prints the coarse-to-fine ratio.
+     - the conversion report's unit tests (a case far from mid-scale); the step bench's
+       coarse_to_fine; the model uses the same split

@@ -27,11 +27,12 @@ technique follows "A 15-nW per Sensor Interference-Immune Readout IC for Capacit
                  ^                          |  req  --> delay_settle --> sampled ->|
                  +-- clk <------------------|  strobe = sampled AND pull           |
                                             +-------------------------------------+
-   scan, rst_n -> logic;  coarse[3:0], fine[5:0], done, overrun <- logic
+   scan, rst_n, ack, threshold[5:0] -> logic;  coarse[3:0], fine[5:0], done, overrun, wake <- logic
 ```
 
-Every logic output reaches an analog block through a kit standard cell, and every analog output
-reaches the logic through a bridge with its threshold at vdd/2. The comparator's clock is the
+Every logic output reaches an analog block through a kit inverter (the logic's control outputs are
+active low, and cdac_driver takes the inverted code), and every analog output reaches the logic
+through a bridge with its threshold at vdd/2. The comparator's clock is the
 logic's strobe, the settled request gated by pull, so the settling delay that times the pads'
 return to ground at the end of a conversion fires no decision.
 
@@ -45,7 +46,8 @@ return to ground at the end of a conversion fires no decision.
 | `delay_settle` | cells/delay_settle.sp | current-starved delay for pad settling, slew-limited trip and output ramp, fast reset edge, bias gated by run |
 | `delay_short` | cells/delay_short.sp | current-starved delay that paces the logic's handshake |
 | `suctrak` | cells/suctrak.sp | the blocks, the logic through d_cosim, kit buffers and bridges |
-| `tracker`, `counter` | rtl/ | conversion sequencer with the comparator strobe, and coarse-fine counter |
+| `tracker`, `counter`, `wake` | rtl/ | conversion sequencer with the comparator strobe, coarse-fine counter, touch wake-up; `suctrak_logic` is the synthesisable top and `suctrak_cosim` its co-simulation wrapper |
+| model | model/ | real-number model of the analog blocks around the same logic, with the track sequence and the linearity sweep |
 
 ## Results
 
@@ -151,8 +153,19 @@ make test      # signoff run on every configuration in signoff/, then the projec
 ```
 
 `make track` prints one line a conversion: the sensor capacitances, how the conversion ended, its
-time, its code, the balance code of its own simulated capacitors, and the error. `make test` ends
-with pytest's own summary, after the `signoff run` verdict line.
+time, its code, the balance code of its own simulated capacitors, and the error. It runs the whole
+circuit on transistors and takes about 40 minutes on one core. `make test` ends with pytest's own
+summary, after the `signoff run` verdict line.
+
+`make model` prints the same table for the same sequence on the behavioural model in under a second,
+so it is the quick first run. The model (model/suctrak_model.sv) solves the charge balance of each
+pad with every CDAC bit as its own value, and drives the logic of rtl/ itself, so the logic under
+the model is the logic on silicon. Its parameters are in model/typical.params, simulated from the
+blocks at typical by the linearity bench (the command is the file's first line). The balance code
+counts switched capacitance only, with the coarse and the fine unit apart, in the model as in the
+transistor benches' report. `make leakage` synthesises the logic onto the kit's cells and prints
+its cell and register counts and its Liberty leakage at typical, slow and fast, a design aid that
+gates nothing.
 
 Every converter deck in benches/ can also be run by hand with plain ngspice at typical.
 `make hand BENCH=track` (or step, interferer, power) runs exactly this, then the report (for power,
@@ -173,7 +186,7 @@ fine CDAC and extracts it to build/extracted/cdac_fine.spice, which the fixture 
 schedule of each deck (scan timing, the sensor capacitance of each scan) is in its `.param` lines.
 
 The project needs these tools on the machine: ngspice 45 with the XSPICE d_cosim bridge to Icarus,
-Icarus Verilog, Python 3 with pytest and gdstk (matplotlib for the plots), the IHP SG13G2 kit, and `signoff`,
+Icarus Verilog, Yosys, Python 3 with pytest and gdstk (matplotlib for the plots), the IHP SG13G2 kit, and `signoff`,
 the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
 off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason.
 
@@ -183,9 +196,10 @@ off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending 
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top |
 | layout/ | the gdstk script that draws the fine CDAC pair (`make layout`) |
-| rtl/ | synthesisable SystemVerilog of the logic |
-| benches/ | ngspice decks, the shared fixture and run file of the converter decks, and benches/blocks.toml for block runs and crossings |
-| scripts/ | the report that turns a converter run into its figures, and the plots of a run and of the drawn array |
+| rtl/ | synthesisable SystemVerilog of the logic, and its co-simulation wrapper |
+| model/ | real-number SystemVerilog model of the analog blocks, its parameters at typical, and its benches |
+| benches/ | ngspice decks, the shared fixture and run file of the converter decks, the linearity and logic command benches, and benches/blocks.toml for block runs and crossings |
+| scripts/ | the report that turns a converter run into its figures, the logic's leakage, and the plots of a run and of the drawn array |
 | sizing/ | one ngspice sweep a script (gm/ID, switch, leakage, comparator operating point, finger width, delay), tables written to build/ by `make tables` |
 | signoff/ | configuration, the copies of the locked limits, and the pending list |
 | tests/ | unit tests, logic testbenches, planted faults, and the reduced solver case in tests/cases |
