@@ -10,11 +10,17 @@ save scan done overrun coarse_3 coarse_2 coarse_1 coarse_0 fine_5 fine_4 fine_3 
 + xdut.c1_3 xdut.c1_2 xdut.c1_1 xdut.c1_0 xdut.c2_3 xdut.c2_2 xdut.c2_1 xdut.c2_0
 + xdut.f1_5 xdut.f1_4 xdut.f1_3 xdut.f1_2 xdut.f1_1 xdut.f1_0 xdut.f2_5 xdut.f2_4 xdut.f2_3 xdut.f2_2 xdut.f2_1 xdut.f2_0
 + xdut.xfront.zbot1 xdut.xfront.zbot2
-+ i(vmeter_cz1) i(vmeter_pad1) i(vmeter_comp) i(vmeter_fine_top1) i(vmeter_fine_f10) i(vmeter_coarse_top1)
++ i(vmeter_cz1) i(vmeter_pad1) i(vmeter_comp) i(vmeter_fine_top1) i(vmeter_coarse_top1)
++ i(vmeter_fine_f15) i(vmeter_fine_f14) i(vmeter_fine_f13) i(vmeter_fine_f12) i(vmeter_fine_f11) i(vmeter_fine_f10)
++ i(vmeter_coarse_c13) i(vmeter_coarse_c12) i(vmeter_coarse_c11) i(vmeter_coarse_c10)
 run
 
 * METERS
-* The meters are read before linearize, which leaves a new plot without their currents.
+* The meters are read before linearize, which leaves a new plot without their currents. The switched
+* totals sum the bottom-plate currents of side 1, so the top plates' wiring stays out of them.
+let fine_switched = i(vmeter_fine_f15) + i(vmeter_fine_f14) + i(vmeter_fine_f13) + i(vmeter_fine_f12)
++ + i(vmeter_fine_f11) + i(vmeter_fine_f10)
+let coarse_switched = i(vmeter_coarse_c13) + i(vmeter_coarse_c12) + i(vmeter_coarse_c11) + i(vmeter_coarse_c10)
 meas tran meter_cz_base integ i(vmeter_cz1) from=100n to=200n
 meas tran meter_cz_step integ i(vmeter_cz1) from=200n to=300n
 meas tran meter_pad_base integ i(vmeter_pad1) from=100n to=200n
@@ -27,13 +33,20 @@ meas tran meter_unit_base integ i(vmeter_fine_f10) from=100n to=200n
 meas tran meter_unit_step integ i(vmeter_fine_f10) from=200n to=300n
 meas tran meter_coarse_base integ i(vmeter_coarse_top1) from=100n to=200n
 meas tran meter_coarse_step integ i(vmeter_coarse_top1) from=200n to=300n
+meas tran meter_fine_switched_base integ fine_switched from=100n to=200n
+meas tran meter_fine_switched_step integ fine_switched from=200n to=300n
+meas tran meter_coarse_switched_base integ coarse_switched from=100n to=200n
+meas tran meter_coarse_switched_step integ coarse_switched from=200n to=300n
 let meter_cz_ff = abs(meter_cz_step - meter_cz_base) / 0.05 * 1e15
 let meter_pad_ff = abs(meter_pad_step - meter_pad_base) / 0.05 * 1e15
 let meter_comparator_ff = abs(meter_comparator_step - meter_comparator_base) / 0.05 * 1e15
 let meter_fine_ff = abs(meter_fine_step - meter_fine_base) / 0.05 * 1e15
 let meter_unit_ff = abs(meter_unit_step - meter_unit_base) / 0.05 * 1e15
 let meter_coarse_ff = abs(meter_coarse_step - meter_coarse_base) / 0.05 * 1e15
+let meter_fine_switched_ff = abs(meter_fine_switched_step - meter_fine_switched_base) / 0.05 * 1e15
+let meter_coarse_switched_ff = abs(meter_coarse_switched_step - meter_coarse_switched_base) / 0.05 * 1e15
 print meter_cz_ff meter_pad_ff meter_comparator_ff meter_fine_ff meter_unit_ff meter_coarse_ff
+print meter_fine_switched_ff meter_coarse_switched_ff
 
 * PAD EXCURSION
 * Taken after reset, because the logic is unknown at power-up.

@@ -105,7 +105,7 @@ module tb_track;
   // conversion report does for the transistor runs.
   task automatic report();
     real fine_unit, coarse_unit, cdac, cz, parasitic, sensor1, sensor2, total1, total2;
-    real balance_charge, error, balance, worst;
+    real balance_charge, error, balance, worst, nearest;
     int  mistracks, code;
     string time_text, code_text, error_text;
 
@@ -138,8 +138,12 @@ module tb_track;
         code_text = $sformatf("%4d", code);
         error_text = $sformatf("%9.2f", error);
       end else begin
+        // The coarse count that leaves the fine count nearest mid-range, as the conversion report takes it
         error = 0.0;
-        balance = balance_charge / fine_unit;
+        nearest = $floor((balance_charge - 31.5 * fine_unit) / coarse_unit + 0.5);
+        if (nearest < 0.0) nearest = 0.0;
+        if (nearest > 15.0) nearest = 15.0;
+        balance = 32.0 * nearest + (balance_charge - nearest * coarse_unit) / fine_unit;
         time_text = "   none";
         code_text = " none";
         error_text = "     none";

@@ -2,15 +2,20 @@
 """Conversion-by-conversion report of the converter benches (track, step, interferer), and their figures."""
 
 import argparse
+import math
 import os
 import re
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 CODE_BITS = ["coarse_3", "coarse_2", "coarse_1", "coarse_0", "fine_5", "fine_4", "fine_3", "fine_2", "fine_1", "fine_0"]
 WAVES = ["scan", "done", "overrun", *CODE_BITS, "xdut.reset", "xdut.pull", "plates"]
-METERS = ["meter_cz_ff", "meter_pad_ff", "meter_comparator_ff", "meter_fine_ff", "meter_unit_ff", "meter_coarse_ff"]
-FULL_SCALE = 543
+METERS = ["meter_cz_ff", "meter_pad_ff", "meter_comparator_ff", "meter_fine_ff", "meter_fine_switched_ff",
+          "meter_coarse_ff", "meter_coarse_switched_ff"]
+FINE_UNITS = 63
+COARSE_UNITS = 15
+METER_TOLERANCE = 0.01
 MISTRACK_LSB = 2.0
 PLATE_LOW_SHARE = 0.05
 
@@ -136,10 +141,16 @@ def sample(times, values, when):
     return values[index]
 
 
-def code_of_bits(bits):
-    """Code n = 32 coarse + fine from the ten code pins, most significant first."""
+def counts_of_bits(bits):
+    """Coarse and fine counts from the ten code pins, most significant first."""
     coarse = sum(bit << (3 - k) for k, bit in enumerate(bits[:4]))
     fine = sum(bit << (5 - k) for k, bit in enumerate(bits[4:]))
+    return coarse, fine
+
+
+def code_of_bits(bits):
+    """Code n = 32 coarse + fine from the ten code pins, most significant first."""
+    coarse, fine = counts_of_bits(bits)
     return 32 * coarse + fine
 
 
@@ -164,45 +175,93 @@ def conversions(table, vdd):
             end, how = overrun, "overrun"
         else:
             end, how = None, "none"
-        code = None
+        coarse = fine = code = None
         if end is not None:
-            code = code_of_bits([sample(times, table[name], end + 20e-9) > half for name in CODE_BITS])
-        records.append({"scan": index + 1, "start": start, "stop": stop, "end": end, "how": how, "code": code})
+            coarse, fine = counts_of_bits([sample(times, table[name], end + 20e-9) > half for name in CODE_BITS])
+            code = 32 * coarse + fine
+        records.append({"scan": index + 1, "start": start, "stop": stop, "end": end, "how": how,
+                        "coarse": coarse, "fine": fine, "code": code})
     return records
 
 
 # CHARGE BALANCE
 
+class Side(NamedTuple):
+    """One side's capacitors (farads)."""
+
+    cz: float
+    coarse: float
+    fine: float
+    cdac: float
+    parasitic: float
+
+
 def capacitances(meters):
-    """Cz, the switched CDAC of one side and the pad parasitic (farads) from the meters (fF)."""
-    cz = meters["meter_cz_ff"] * 1e-15
-    cdac = (meters["meter_fine_ff"] + meters["meter_coarse_ff"]) * 1e-15
-    parasitic = (meters["meter_pad_ff"] - meters["meter_cz_ff"] + meters["meter_comparator_ff"]) * 1e-15
-    return cz, cdac, parasitic
+    """Cz, the coarse and fine units, the switched CDAC and the pad parasitic of one side, from the meters (fF).
+
+    Only the bottom-plate charge counts as CDAC. The rest of each array's top-plate total is wiring,
+    and it loads the pad like the parasitic does.
+    """
+    for name in ("fine", "coarse"):
+        top, switched = meters[f"meter_{name}_ff"], meters[f"meter_{name}_switched_ff"]
+        if switched > top * (1 + METER_TOLERANCE):
+            raise BenchError(f"the {name} array switches {switched:.1f} fF, more than its top plate's {top:.1f} fF")
+    fine = meters["meter_fine_switched_ff"] / FINE_UNITS
+    coarse = meters["meter_coarse_switched_ff"] / COARSE_UNITS
+    wiring = (meters["meter_fine_ff"] - meters["meter_fine_switched_ff"]
+              + meters["meter_coarse_ff"] - meters["meter_coarse_switched_ff"])
+    parasitic = meters["meter_pad_ff"] - meters["meter_cz_ff"] + meters["meter_comparator_ff"] + wiring
+    return Side(cz=meters["meter_cz_ff"] * 1e-15, coarse=coarse * 1e-15, fine=fine * 1e-15,
+                cdac=(COARSE_UNITS * coarse + FINE_UNITS * fine) * 1e-15, parasitic=parasitic * 1e-15)
 
 
-def balance_code(cs1, cs2, meters):
-    """Code at which both pads settle to the same voltage, from the simulated capacitors (farads)."""
-    cz, cdac, parasitic = capacitances(meters)
-    unit = cdac / FULL_SCALE
-    total1 = cs1 + cz + cdac + parasitic
-    total2 = cs2 + cz + cdac + parasitic
-    return ((cz + cdac) * total1 - cz * total2) / (unit * (total1 + total2))
+def balance_charge(cs1, cs2, side):
+    """Switched capacitance of side 1 at vref at which both pads settle to the same voltage (farads)."""
+    total1 = cs1 + side.cz + side.cdac + side.parasitic
+    total2 = cs2 + side.cz + side.cdac + side.parasitic
+    return ((side.cz + side.cdac) * total1 - side.cz * total2) / (total1 + total2)
+
+
+def code_error(coarse, fine, cs1, cs2, meters):
+    """Switched charge of the coarse and fine counts less the balance charge, in fine units."""
+    side = capacitances(meters)
+    return (coarse * side.coarse + fine * side.fine - balance_charge(cs1, cs2, side)) / side.fine
+
+
+def balance_code(cs1, cs2, meters, coarse=None):
+    """Code at which both pads settle to the same voltage, from the simulated capacitors (farads).
+
+    The coarse count is the conversion's own, or else the one that leaves the fine count nearest
+    mid-range, and a fractional fine count balances the rest.
+    """
+    side = capacitances(meters)
+    charge = balance_charge(cs1, cs2, side)
+    if coarse is None:
+        coarse = min(COARSE_UNITS, max(0, math.floor((charge - 31.5 * side.fine) / side.coarse + 0.5)))
+    return 32 * coarse + (charge - coarse * side.coarse) / side.fine
 
 
 def plates_at_open(table, vdd):
-    """The summed bottom-plate voltage at each opening of the reset switches."""
+    """The summed bottom-plate voltage at each opening of the reset switches from the first scan on.
+
+    The switches also open at power-up and while rst_n holds the logic, before the first scan, when
+    the plates may still be falling from the logic's unknown start.
+    """
     times = table["time"]
-    return [sample(times, table["plates"], when) for when in crossings(times, table["xdut.reset"], vdd / 2, False)]
+    scans = crossings(times, table["scan"], vdd / 2, True)
+    if not scans:
+        raise BenchError("scan never rose")
+    opens = [when for when in crossings(times, table["xdut.reset"], vdd / 2, False) if when >= scans[0]]
+    return [sample(times, table["plates"], when) for when in opens]
 
 
 # REPORT
 
 def lsb(cs1, cs2, meters):
     """Pad difference of one fine LSB at a constant pad sum (farads)."""
-    cz, cdac, parasitic = capacitances(meters)
-    total = (cs1 + cs2) / 2 + cz + cdac + parasitic
-    return 2 * meters["meter_unit_ff"] * 1e-15 * total / (cz + cdac / 2)
+    side = capacitances(meters)
+    total = (cs1 + cs2) / 2 + side.cz + side.cdac + side.parasitic
+    return 2 * side.fine * total / (side.cz + side.cdac / 2)
 
 
 def table_of(records, meters, sensors, out):
@@ -210,8 +269,12 @@ def table_of(records, meters, sensors, out):
     print("scan  start_us  sensor1_pf  sensor2_pf  ended    time_us  code  balance  error_lsb", file=out)
     for record in records:
         record["sensors"] = sensors(record["scan"])
-        record["balance"] = balance_code(*record["sensors"], meters)
-        record["error"] = None if record["code"] is None else record["code"] - record["balance"]
+        if record["code"] is None:
+            record["error"] = None
+            record["balance"] = balance_code(*record["sensors"], meters)
+        else:
+            record["error"] = code_error(record["coarse"], record["fine"], *record["sensors"], meters)
+            record["balance"] = record["code"] - record["error"]
         record["time_us"] = None if record["end"] is None else (record["end"] - record["start"]) * 1e6
         print(f"{record['scan']:>4}  {record['start'] * 1e6:8.3f}  {record['sensors'][0] * 1e12:10.3f}  "
               f"{record['sensors'][1] * 1e12:10.3f}  {record['how']:<7}  "
@@ -256,9 +319,11 @@ def report_step(table, meters, sensors, vdd, vref, out=sys.stdout):
         raise BenchError("the step changes the pad sum")
     step = (ds1 - ds2) - (cs1 - cs2)
     size = lsb(ds1, ds2, meters)
+    side = capacitances(meters)
     print(f"mistracks = {mistracks_of(records)}", file=out)
     print(f"step_pf = {step * 1e12:.4f}", file=out)
     print(f"lsb_ff = {size * 1e15:.4f}", file=out)
+    print(f"coarse_to_fine = {side.coarse / side.fine:.4f}", file=out)
     print(f"code_change = {after['code'] - before['code']}", file=out)
     print(f"code_error_lsb = {after['code'] - before['code'] - step / size:.4f}", file=out)
 

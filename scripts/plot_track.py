@@ -50,7 +50,7 @@ def main(argv=None):
     figure, (upper, middle, lower) = plot.subplots(3, 1, figsize=(7.5, 6.0), sharex=True, height_ratios=[3, 2, 1])
     upper.plot(times, codes, color="tab:blue", linewidth=0.8, label="code")
     for record in records:
-        balance = conversion_report.balance_code(*sensors(record["scan"]), meters)
+        balance = conversion_report.balance_code(*sensors(record["scan"]), meters, record["coarse"])
         upper.hlines(balance, record["start"] * 1e6, record["stop"] * 1e6, color="tab:orange", linewidth=1.2,
                      label="balance code" if record["scan"] == 1 else None)
     if ups:
