@@ -24,7 +24,6 @@ Rthreshold_0 0 threshold_0 1k
 * PADS
 Rpad1 pad1 s1 1k
 Rpad2 pad2 s2 1k
-.model sensor_switch sw vt=0.5 vh=0.1 ron=1 roff=1e13
 
 * FINGER NOISE
 * Seeded random steps every 500 ns, smoothed by 100 ns, ride on the common-mode node finger_cm. They start

@@ -187,5 +187,5 @@ Transient
    The track bench at tt from the same run: the code against the balance code of each scan's own
    simulated capacitors, each decision as the code step it made, and the pad voltages.
 
-Not run in this revision: the linearity and the model (no behavioural model yet), the wake logic
-and the logic's flow.
+Not run in this revision: the model against the transistors (the staircase), the logic's flow and
+the average power with the routed logic.

@@ -194,6 +194,22 @@ The offset bench stopped at the common-mode ends
    at ss_cold at 0.30, 0.65 and 0.38 V and the 30 samples of the offset row at tt in CI (commit
    e22701e) all ran to their end.
 
+The sensor switches stopped the step bench at its sensor change
+   Symptom: with the logic of commit 5b3f876 the step bench at tt stopped at 22.50 us, the
+   instant its sensor windows switch, with "Timestep too small ... trouble with node
+   vmeter_z_vref#branch". The bench had run through with the logic before it, and the same deck
+   with its meters taken out stopped at the same point.
+   Cause: each sensor capacitor reached its pad through an ideal switch, whose resistance jumps
+   from 10 Tohm to 1 ohm within one Newton iteration when its control crosses the threshold. The
+   new logic only moved the time points (one more handshake when scan falls), so the jump fell on
+   a step that ngspice 45 could not recover from (above).
+   What was tried: the same deck with the change 37 ns later, or 250 ns earlier, ran through, but
+   that only moves the event.
+   Fix: a resistor whose value falls as 10^(13 - 13 v(window)) over the window's 10 ns edge, from
+   10 Tohm to 1 ohm, in the step and track benches. A cut of the failing deck to 23.2 us stopped
+   at 22.50 us with the switches and ran through with the resistors, in the same CPU time
+   (14.6 minutes each, plain ngspice at tt).
+
 Timestep too small at a scan edge
    Cause: the finger-noise source steps every few hundred nanoseconds, and a step that fell at the
    same time as a corner of the scan or reset source stopped the solver.
@@ -262,6 +278,41 @@ The drawn fine unit is 3.5 % larger than the schematic's
    scales a MIM's area term with its capacitor corner but not its perimeter term, and the wiring
    not at all, so the ratio is 32.2 at the wcs corner and 31.8 at bcs: a coarse toggle steps 1.2
    and 0.8 fine LSB there.
+
+The balance code drifted from the conversions far from mid-scale
+   Symptom: a conversion about 9 pF from balance landed about 2 LSB above the balance code of its
+   own capacitors at ff_hot, and about 1 LSB (9 pF) and 1.8 LSB (12 pF) above it at ss_cold.
+   Cause: the balance code counted each array's whole top-plate charge as switched CDAC, with one
+   unit for coarse and fine. The fine array's top plates carry 50.0 fF a side of wiring (to
+   ground, to side 2 and to the dummies) at every corner, so that unit was 0.89 %, 1.34 % and
+   0.35 % too large at tt, ss_cold and ff_hot. The error grows with the distance from mid-scale.
+   Fix: every converter bench meters the switched charge of each array apart, from the bottom
+   plates of side 1 (63 fine and 15 coarse units), and the report takes the wiring into the pad
+   parasitic. A conversion's error is the switched capacitance between its own coarse and fine
+   counts and the balance, in fine units. The new balance sits +1.32, +0.92 and +1.67 LSB from the
+   old one at a +9 pF difference, and +1.78, +1.46 and +1.98 LSB at +12 pF (tt, ss_cold, ff_hot,
+   pad sum 19.4 pF), mirrored for negative differences. The far conversions of the review were not
+   run again with it.
+
+The coarse unit is 32 fine units at tt only
+   The fine unit is the extracted 2.57 um cap_cmim, about 7 % of it perimeter and wiring, which
+   the kit's capacitor corner does not scale. The coarse unit is a schematic 15.04 um cap_cmim,
+   0.7 % perimeter. A coarse toggle moves the charge by Cc - 31 Cf, so its DNL is Cc/Cf - 32 LSB.
+   The meters of the converter benches, run alone at each corner, gave:
+
+   ======== ========= ========= ======= ==========================
+   corner   Cf        Cc        Cc/Cf   DNL at each coarse toggle
+   ======== ========= ========= ======= ==========================
+   tt       10.675 fF 341.71 fF 32.01   +0.01 LSB
+   ss_cold  11.663 fF 375.55 fF 32.20   +0.20 LSB
+   ff_hot   9.686 fF  307.84 fF 31.78   -0.22 LSB
+   ======== ========= ========= ======= ==========================
+
+   The linearity bench at nominal mismatch gave 32.19 and 31.77, with dnl_lsb 0.212 and 0.214,
+   at ss_cold and ff_hot (``signoff sim signoff/suctrak.toml linearity --corner C --samples 0``
+   of commit 7f70adb). The review's 31.8, 32.0 and 31.6 came from the bit-0 unit, which is 0.6 %
+   larger than the mean of the 63 switched units. Drawing the coarse units like the fine ones
+   would make the ratio track the corner; that is later work.
 
 Settling and decision budget
 ----------------------------

@@ -50,21 +50,16 @@ module tb_track;
     code_fine[scan_number] = fine;
   endtask
 
-  always @(posedge done) begin
+  task automatic record_end(input string ending);
     if (current >= 0 && how[current] == "none") begin
-      how[current] = "done";
+      how[current] = ending;
       ended[current] = $realtime;
       fork take_code(current); join_none
     end
-  end
+  endtask
 
-  always @(posedge overrun) begin
-    if (current >= 0 && how[current] == "none") begin
-      how[current] = "overrun";
-      ended[current] = $realtime;
-      fork take_code(current); join_none
-    end
-  end
+  always @(posedge done) record_end("done");
+  always @(posedge overrun) record_end("overrun");
 
   // SCHEDULE
   initial begin
