@@ -54,6 +54,7 @@ XM3D d3 d3 vss vss sg13_lv_nmos w=0.5u l=0.25u ng=1 m=4 ad=0.17p as=0.17p pd=1.6
 XM3L sense_rise run_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum width
 XCW12 p3 vss cparasitic c=1f
 XCW13 sense_rise vss cparasitic c=1f
+XCSR sense_rise vss cap_cmim w=2.4u l=2.4u $ 9.0 fF, so the solver follows the detector's trip (design notes, Transient runs)
 XCW14 d3 vss cparasitic c=1f
 XM4S p4 run_b vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ same as XM3S
 XM4P sense_fall ramp_fall p4 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ same as XM3P
@@ -63,6 +64,7 @@ XM4D d4 d4 vss vss sg13_lv_nmos w=0.5u l=0.25u ng=1 m=4 ad=0.17p as=0.17p pd=1.6
 XM4H sense_fall run vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum width
 XCW15 p4 vss cparasitic c=1f
 XCW16 sense_fall vss cparasitic c=1f
+XCSF sense_fall vss cap_cmim w=2.4u l=2.4u $ same as XCSR
 XCW17 d4 vss cparasitic c=1f
 
 * SHARPEN

@@ -200,15 +200,30 @@ The sensor switches stopped the step bench at its sensor change
    vmeter_z_vref#branch". The bench had run through with the logic before it, and the same deck
    with its meters taken out stopped at the same point.
    Cause: each sensor capacitor reached its pad through an ideal switch, whose resistance jumps
-   from 10 Tohm to 1 ohm within one Newton iteration when its control crosses the threshold. The
-   new logic only moved the time points (one more handshake when scan falls), so the jump fell on
-   a step that ngspice 45 could not recover from (above).
+   from 10 Tohm to 1 ohm within one Newton iteration when its control crosses the threshold, at
+   the corner of a pulse source. The new logic only moved the time points (one more handshake
+   when scan falls), so the event fell on a step that ngspice 45 could not recover from (above).
    What was tried: the same deck with the change 37 ns later, or 250 ns earlier, ran through, but
-   that only moves the event.
-   Fix: a resistor whose value falls as 10^(13 - 13 v(window)) over the window's 10 ns edge, from
-   10 Tohm to 1 ohm, in the step and track benches. A cut of the failing deck to 23.2 us stopped
-   at 22.50 us with the switches and ran through with the resistors, in the same CPU time
-   (14.6 minutes each, plain ngspice at tt).
+   that only moves the event. A resistor that falls as 10^(13 - 13 v(window)) over the pulse's
+   10 ns edge ran a cut of the failing deck through 22.50 us at tt (14.6 CPU minutes, as with the
+   switch), and the step bench through at every corner in the CI run of commit 9c2744a, but the
+   ungated_plates fault's step bench at ff_hot stopped at 22.50 us again, on the pulse's corner.
+   Fix: the resistor, driven by a window that is a smooth step in time (a tanh of 2 ns, with no
+   corner for the solver to stop on), in the step and track benches.
+
+The short delay's detector stopped the ungated_plates fault at ss_cold
+   Symptom: in the CI run of commit 9c2744a the step bench of the ungated_plates fault stopped at
+   1.8507 us at ss_cold with "Timestep too small ... cause unrecorded", in its first conversion.
+   What the run shows (the run folder copied, every node saved, 3.3 CPU minutes to the stop): the
+   steps had grown to 0.9 and 1.5 ns while delay_short's ramp fell through its rising detector,
+   and the detector's output sense_rise climbed 0.25 V to 0.49 V in the last three points, into
+   the sharpening inverter's gain region. sense_rise held 1 fF of wire and two small gates, so its
+   charge never shortened the step.
+   Fix: a 9.0 fF MIM capacitor on each detector output (sense_rise, sense_fall), as on the
+   comparator's latch nodes. The copy then ran past the stop to 2.6 us. delay_short became
+   6.78 / 6.56 ns at tt, 12.91 / 12.62 ns at ss_cold and 5.06 / 4.78 ns at ff_hot (rising /
+   falling, ``signoff sim benches/blocks.toml delay`` at each corner), from 4.57 / 4.42, 9.14 /
+   8.87 and 3.51 / 3.36 ns, about 8 ns more a comparison at ss_cold.
 
 Timestep too small at a scan edge
    Cause: the finger-noise source steps every few hundred nanoseconds, and a step that fell at the

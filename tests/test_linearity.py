@@ -210,7 +210,7 @@ def test_parasitic_collects_everything_that_is_not_switched():
     assert values["fine2_5"] == pytest.approx(1.01 * 320e-15, rel=1e-12, abs=0)
     assert values["coarse1_3"] == pytest.approx(2560e-15, rel=1e-12, abs=0)
     assert values["offset"] == -1.5e-3 and values["vref"] == 1.0
-    assert values["settle_ns"] == 71.1 and values["short_ns"] == 4.6 and values["decide_ns"] == 2.2
+    assert values["settle_ns"] == 71.1 and values["short_ns"] == 6.8 and values["decide_ns"] == 2.2
     assert linearity.coarse_to_fine(values) == pytest.approx(32, rel=1e-12)
 
 
@@ -329,3 +329,21 @@ def test_bench_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(linearity.BenchError, match="SIGNOFF_DIR"):
         linearity.main()
+
+
+# PLOT INPUT
+
+def test_the_plot_reads_the_bench_table_and_refuses_a_garbled_one(tmp_path):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+    import plot_linearity
+    table = tmp_path / "linearity.csv"
+    table.write_text("code,up_f,down_f,up_dnl_lsb,down_dnl_lsb,up_inl_lsb,down_inl_lsb\n"
+                     "1,-1e-11,-1e-11,0.5,-0.25,0,0\n2,-0.9e-11,-0.9e-11,nan,nan,0.5,-0.25\n")
+    read = plot_linearity.read_table(table)
+    assert read["up_dnl_lsb"][0] == 0.5 and read["down_inl_lsb"][1] == -0.25
+    table.write_text("code,up_dnl_lsb\n1,0.5\n")
+    with pytest.raises(ValueError):
+        plot_linearity.read_table(table)
+    table.write_text("code,up_f,down_f,up_dnl_lsb,down_dnl_lsb,up_inl_lsb,down_inl_lsb\n1,a,b,c,d,e,f\n")
+    with pytest.raises(ValueError):
+        plot_linearity.read_table(table)

@@ -107,9 +107,10 @@ pad voltages and the scan and pull signals. The sequence holds equal pads, then 
 ends, then a difference held over three scans, a step of one coarse LSB and back.
 
 Block figures from `signoff sim benches/blocks.toml BENCH --corner C` (block benches on the
-schematic): the comparator's with the latch capacitors of commit 7929691, the delay chains' from
-the runs of commit bc7f68c (their cells have not changed since; ss_cold and ff_hot were run again
-on commit 9a48bf6 and gave 102.0 and 64.0 ns):
+schematic): the comparator's with the latch capacitors of commit 7929691, delay_settle's from the
+runs of commit bc7f68c (its cell has not changed since; ss_cold and ff_hot were run again on commit
+9a48bf6 and gave 102.0 and 64.0 ns), and delay_short's with its detector capacitors, from runs of
+this revision (delay_settle read 71.1, 101.9 and 64.0 ns in the same runs):
 
 | Block | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -118,7 +119,7 @@ on commit 9a48bf6 and gave 102.0 and 64.0 ns):
 | comparator | input noise at 0.49 vref, an estimate from .noise | 175 uV | 128 uV | 214 uV |
 | comparator | offset sigma, 30 samples, at 0.30 / 0.65 / 0.38 V | | 1.46 / 1.30 / 1.38 mV | |
 | delay_settle | rising delay | 71.1 ns | 102.0 ns | 64.0 ns |
-| delay_short | rising / falling delay | 4.57 / 4.42 ns | 9.14 / 8.87 ns | 3.51 / 3.36 ns |
+| delay_short | rising / falling delay | 6.78 / 6.56 ns | 12.91 / 12.62 ns | 5.06 / 4.78 ns |
 
 The comparator's noise is an estimate from .noise, because ngspice has no periodic noise analysis.
 The same benches at the crossings of the specification's ranges, and the settling residues, are
