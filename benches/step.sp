@@ -24,12 +24,12 @@ Vrst rst_source 0 pwl(0 {vdd} 100n {vdd} 101n 0 300n 0 301n {vdd})
 * 10 Tohm to 1 ohm as its window rises, and each window is a smooth step in time with no corner.
 * An ideal switch, and then the corner of a pulse window, stopped the step bench at its sensor
 * change (design notes, Transient runs).
-Bwindow1 window1 0 v = 1 - 0.5 * (1 + tanh((time - {change}) / 2e-9))
+Bwindow1 window1 0 v = 1 - 0.5 * (1 + tanh((time - ({change})) / 2e-9))
 Rswitch1_1 s1 sensor1_1 r='pow(10, 13 - 13 * v(window1))'
 Rswitch2_1 s2 sensor2_1 r='pow(10, 13 - 13 * v(window1))'
 C1_1 sensor1_1 0 {pad1_1 * 1p}
 C2_1 sensor2_1 0 {pad2_1 * 1p}
-Bwindow2 window2 0 v = 0.5 * (1 + tanh((time - {change}) / 2e-9))
+Bwindow2 window2 0 v = 0.5 * (1 + tanh((time - ({change})) / 2e-9))
 Rswitch1_2 s1 sensor1_2 r='pow(10, 13 - 13 * v(window2))'
 Rswitch2_2 s2 sensor2_2 r='pow(10, 13 - 13 * v(window2))'
 C1_2 sensor1_2 0 {pad1_2 * 1p}

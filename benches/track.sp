@@ -33,42 +33,42 @@ Vrst rst_source 0 pwl(0 {vdd} 100n {vdd} 101n 0 300n 0 301n {vdd})
 * 10 Tohm to 1 ohm as its window rises, and each window is a smooth step in time with no corner.
 * An ideal switch, and then the corner of a pulse window, stopped the step bench at its sensor
 * change (design notes, Transient runs).
-Bwindow1 window1 0 v = 1 - 0.5 * (1 + tanh((time - {change}) / 2e-9))
+Bwindow1 window1 0 v = 1 - 0.5 * (1 + tanh((time - ({change})) / 2e-9))
 Rswitch1_1 s1 sensor1_1 r='pow(10, 13 - 13 * v(window1))'
 Rswitch2_1 s2 sensor2_1 r='pow(10, 13 - 13 * v(window1))'
 C1_1 sensor1_1 0 {pad1_1 * 1p}
 C2_1 sensor2_1 0 {pad2_1 * 1p}
-Bwindow2 window2 0 v = 0.5 * (tanh((time - {change}) / 2e-9) - tanh((time - {change} - {period}) / 2e-9))
+Bwindow2 window2 0 v = 0.5 * (tanh((time - ({change})) / 2e-9) - tanh((time - ({change}) - ({period})) / 2e-9))
 Rswitch1_2 s1 sensor1_2 r='pow(10, 13 - 13 * v(window2))'
 Rswitch2_2 s2 sensor2_2 r='pow(10, 13 - 13 * v(window2))'
 C1_2 sensor1_2 0 {pad1_2 * 1p}
 C2_2 sensor2_2 0 {pad2_2 * 1p}
-Bwindow3 window3 0 v = 0.5 * (tanh((time - {change + 1*period}) / 2e-9) - tanh((time - {change + 1*period} - {period}) / 2e-9))
+Bwindow3 window3 0 v = 0.5 * (tanh((time - ({change + 1*period})) / 2e-9) - tanh((time - ({change + 1*period}) - ({period})) / 2e-9))
 Rswitch1_3 s1 sensor1_3 r='pow(10, 13 - 13 * v(window3))'
 Rswitch2_3 s2 sensor2_3 r='pow(10, 13 - 13 * v(window3))'
 C1_3 sensor1_3 0 {pad1_3 * 1p}
 C2_3 sensor2_3 0 {pad2_3 * 1p}
-Bwindow4 window4 0 v = 0.5 * (tanh((time - {change + 2*period}) / 2e-9) - tanh((time - {change + 2*period} - {period}) / 2e-9))
+Bwindow4 window4 0 v = 0.5 * (tanh((time - ({change + 2*period})) / 2e-9) - tanh((time - ({change + 2*period}) - ({period})) / 2e-9))
 Rswitch1_4 s1 sensor1_4 r='pow(10, 13 - 13 * v(window4))'
 Rswitch2_4 s2 sensor2_4 r='pow(10, 13 - 13 * v(window4))'
 C1_4 sensor1_4 0 {pad1_4 * 1p}
 C2_4 sensor2_4 0 {pad2_4 * 1p}
-Bwindow5 window5 0 v = 0.5 * (tanh((time - {change + 3*period}) / 2e-9) - tanh((time - {change + 3*period} - {period}) / 2e-9))
+Bwindow5 window5 0 v = 0.5 * (tanh((time - ({change + 3*period})) / 2e-9) - tanh((time - ({change + 3*period}) - ({period})) / 2e-9))
 Rswitch1_5 s1 sensor1_5 r='pow(10, 13 - 13 * v(window5))'
 Rswitch2_5 s2 sensor2_5 r='pow(10, 13 - 13 * v(window5))'
 C1_5 sensor1_5 0 {pad1_5 * 1p}
 C2_5 sensor2_5 0 {pad2_5 * 1p}
-Bwindow6 window6 0 v = 0.5 * (tanh((time - {change + 4*period}) / 2e-9) - tanh((time - {change + 4*period} - {period}) / 2e-9))
+Bwindow6 window6 0 v = 0.5 * (tanh((time - ({change + 4*period})) / 2e-9) - tanh((time - ({change + 4*period}) - ({period})) / 2e-9))
 Rswitch1_6 s1 sensor1_6 r='pow(10, 13 - 13 * v(window6))'
 Rswitch2_6 s2 sensor2_6 r='pow(10, 13 - 13 * v(window6))'
 C1_6 sensor1_6 0 {pad1_6 * 1p}
 C2_6 sensor2_6 0 {pad2_6 * 1p}
-Bwindow7 window7 0 v = 0.5 * (tanh((time - {change + 5*period}) / 2e-9) - tanh((time - {change + 5*period} - {period}) / 2e-9))
+Bwindow7 window7 0 v = 0.5 * (tanh((time - ({change + 5*period})) / 2e-9) - tanh((time - ({change + 5*period}) - ({period})) / 2e-9))
 Rswitch1_7 s1 sensor1_7 r='pow(10, 13 - 13 * v(window7))'
 Rswitch2_7 s2 sensor2_7 r='pow(10, 13 - 13 * v(window7))'
 C1_7 sensor1_7 0 {pad1_7 * 1p}
 C2_7 sensor2_7 0 {pad2_7 * 1p}
-Bwindow8 window8 0 v = 0.5 * (1 + tanh((time - {change + 6*period}) / 2e-9))
+Bwindow8 window8 0 v = 0.5 * (1 + tanh((time - ({change + 6*period})) / 2e-9))
 Rswitch1_8 s1 sensor1_8 r='pow(10, 13 - 13 * v(window8))'
 Rswitch2_8 s2 sensor2_8 r='pow(10, 13 - 13 * v(window8))'
 C1_8 sensor1_8 0 {pad1_8 * 1p}
