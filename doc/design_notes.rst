@@ -211,6 +211,15 @@ The sensor switches stopped the step bench at its sensor change
    Fix: the resistor, driven by a window that is a smooth step in time (a tanh of 2 ns, with no
    corner for the solver to stop on), in the step and track benches.
 
+The track bench's smooth windows connected the wrong sensors
+   Symptom: in the first CI run with smooth windows (commit 3856eb9) every track conversion from
+   scan 1 on landed 15 to 30 codes from its balance, at every corner.
+   Cause: numparam pastes a braced sum into a B-source expression without parentheses, so
+   ``time - {change + 1*period}`` became time - change + period, and the windows of scans 3 to 8
+   opened at the wrong times.
+   Fix: each window start in its own parentheses, and a unit test that simulates the windows of
+   the track and step decks alone and checks that exactly the scan's own window is on in each scan.
+
 The short delay's detector stopped the ungated_plates fault at ss_cold
    Symptom: in the CI run of commit 9c2744a the step bench of the ungated_plates fault stopped at
    1.8507 us at ss_cold with "Timestep too small ... cause unrecorded", in its first conversion.
