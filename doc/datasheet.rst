@@ -94,8 +94,9 @@ Characteristics
 
 Every figure is simulated on the schematic (hand-written SPICE with junction areas and estimated
 wire loads), with the fine CDAC as extracted from its layout, in the ``signoff run
-signoff/suctrak.toml`` of one .ci/run on a clean clone of commit e22701e, unless its row names
-another run.
+signoff/suctrak.toml`` of one .ci/run on a clean clone of commit 3df683c, unless its row names
+another run. The linearity rows come from the real-number model with the capacitances, the pad
+parasitic and the comparator offset simulated in the same run for each mismatch sample.
 
 .. list-table::
    :header-rows: 1
@@ -107,34 +108,44 @@ another run.
      - ff_hot
    * - Code change for a +3 pF step at a constant pad sum, less 3 pF over the LSB
      - +-2 LSB
-     - -0.13 LSB
-     - +0.32 LSB
-     - +0.11 LSB
+     - -0.34 LSB
+     - -0.91 LSB
+     - -0.23 LSB
    * - Fine LSB at a pad sum of 18.4 pF
      -
-     - 44.04 fF
-     - 46.39 fF
-     - 41.73 fF
+     - 43.90 fF
+     - 46.22 fF
+     - 41.53 fF
+   * - Span, 542 LSB at a pad sum of 18.4 pF (from the fine LSB)
+     -
+     - 23.79 pF
+     - 25.05 pF
+     - 22.51 pF
+   * - Coarse unit in fine units
+     - 32 (design)
+     - 32.01
+     - 32.20
+     - 31.78
    * - Conversion time of a one-coarse-LSB change, scan edge to done
      - 10 us
-     - 3.33 us
-     - 4.71 us
-     - 3.10 us
+     - 3.58 us
+     - 5.27 us
+     - 3.27 us
    * - Conversion time of an unchanged pad pair (four comparisons)
      -
-     - 0.46 us
-     - 0.69 to 0.70 us
-     - 0.40 to 0.41 us
+     - 0.50 us
+     - 0.76 to 0.77 us
+     - 0.43 us
    * - Mistracks in the tracking sequence (8 conversions)
      - 0
      - 0
      - 0
      - 0
-   * - Largest code error against the balance code
+   * - Largest code error against the balance code, in fine units of capacitance
      - 2 LSB (mistrack)
-     - 0.64 LSB
-     - 0.50 LSB
-     - 1.04 LSB
+     - 0.53 LSB
+     - 1.09 LSB
+     - 0.68 LSB
    * - Code shift under a 200 mV, 50 kHz common-mode interferer, 2 % pad mismatch
      - 1 LSB
      - 0 LSB
@@ -148,6 +159,16 @@ another run.
    * - Comparator offset sigma, 30 mismatch samples
      - 8 mV
      - 1.68 mV
+     -
+     -
+   * - DNL, largest over codes 0 to 543 in both directions, 20 mismatch samples
+     - 1 LSB
+     - 0.125 LSB
+     -
+     -
+   * - INL from the end-point line, 20 mismatch samples
+     - 2 LSB
+     - 0.324 LSB
      -
      -
    * - Comparator input noise, an estimate from .noise (``signoff sim benches/blocks.toml
@@ -168,16 +189,34 @@ Power
      - tt
    * - Conversion energy of an unchanged pad pair, both rails
      - 50 pJ
-     - 20.66 pJ
+     - 21.38 pJ
    * - Analog sleep, both rails counted at 1.2 V
      - 8 nW
-     - 4.51 nW (3.41 nA from vdd, 0.34 nA from vref)
+     - 5.32 nW (4.09 nA from vdd, 0.34 nA from vref)
    * - Analog average at 38 Hz
      -
-     - 5.29 nW
+     - 6.13 nW
+   * - Logic leakage, synthesised onto the kit's cells before the flow (``make leakage`` on commit
+       3df683c: 189 cells, 27 registers)
+     -
+     - 33.3 nW (148.5 nW slow, 75.2 nW fast Liberty)
    * - Average power with the routed logic
      - 45 nW (25 nW stretch)
      - not measured: the logic has not been through the flow
+
+Linearity
+---------
+
+.. figure:: linearity_tt.png
+
+   DNL and INL against code at tt from the same run (scripts/plot_linearity.py on the linearity
+   bench's table), mismatch sample 7, the sample with the largest DNL (0.125 LSB). The linearity
+   bench sweeps the pad difference over codes 0 to 543 at a constant pad sum of 18.4 pF in both
+   directions, in steps of 1/32 LSB, on the model with the unit capacitances of the extracted,
+   mismatched fine pair, the mismatched coarse units, Cz, the pad parasitic and the comparator's
+   offset, all simulated for that sample. A code edge is found to 1/32 LSB, so DNL and INL are
+   quantised to 0.031 LSB. The INL steps sit at coarse toggles, where the sample's mismatched
+   coarse units change the CDAC by other than 32 fine units (its mean ratio is 31.96).
 
 Transient
 ---------
@@ -188,4 +227,5 @@ Transient
    simulated capacitors, each decision as the code step it made, and the pad voltages.
 
 Not run in this revision: the model against the transistors (the staircase), the logic's flow and
-the average power with the routed logic.
+the average power with the routed logic. The linearity rows run at tt only (``signoff run`` draws
+its mismatch samples at tt).

@@ -232,7 +232,31 @@ The short delay's detector stopped the ungated_plates fault at ss_cold
    comparator's latch nodes. The copy then ran past the stop to 2.6 us. delay_short became
    6.78 / 6.56 ns at tt, 12.91 / 12.62 ns at ss_cold and 5.06 / 4.78 ns at ff_hot (rising /
    falling, ``signoff sim benches/blocks.toml delay`` at each corner), from 4.57 / 4.42, 9.14 /
-   8.87 and 3.51 / 3.36 ns, about 8 ns more a comparison at ss_cold.
+   8.87 and 3.51 / 3.36 ns, about 8 ns more a comparison at ss_cold if each comparison passes both
+   edges once. In the CI run of commit 3df683c the track bench's coarse step at ss_cold took
+   5.27 us against 4.71 us in the run of commit 9c2744a, about 16 ns more a comparison, twice that
+   estimate; where the other half goes was not analysed. The rows keep their margin (10 us limit).
+
+The track bench's last scan at ss_cold ended 1.09 LSB from its balance
+   Symptom: in the CI run of commit 3df683c the track bench at ss_cold ended its last scan, the
+   return from the one-coarse-LSB step, at code 297 against a balance of 295.91, 1.09 LSB away,
+   where a tracking conversion should end on one of the two codes beside its balance. The same
+   scan had ended 0.60 LSB away in the run of commit 9c2744a. Not a mistrack (2 LSB), and no row
+   fails, but it is more than the quantisation.
+   What the run shows (the bench's printed pad voltages at 10 ns, read around the end of the
+   scan): one LSB moves the pad difference by about 0.83 mV there. At code 296 the comparator saw
+   +0.13 mV on the way down and decided down, and -0.05 mV and then -0.14 mV on the two visits on
+   the way back up and decided up each time, so the conversion oscillated between 296 and 297.
+   After every step the pad difference was still moving, by 0.04 to 0.18 mV (0.05 to 0.2 LSB), in
+   the 130 ns to the next decision, with a sign that depends on the step; the kick at each strobe
+   is about 1 mV on pad 1 and has mostly returned by the next one.
+   Cause: not isolated. The settling bench, which has no comparator, leaves at most 0.012 LSB
+   (Settling and decision budget), so the tail most likely comes from the comparator's kickback
+   and its recovery between strobes, or from a case that bench does not set up (a run of
+   same-direction steps followed by reversals, next to a coarse toggle).
+   Next: the settling bench at ss_cold with the comparator connected and clocked, stepped as in
+   this scan, with the pad difference read just before each strobe. Open; the staircase of the
+   model_agreement row will be sensitive to it.
 
 Timestep too small at a scan edge
    Cause: the finger-noise source steps every few hundred nanoseconds, and a step that fell at the

@@ -63,7 +63,8 @@ First review
      - A coarse bit drawn as one capacitor loses perimeter, -0.6 LSB DNL at the 7 to 8 toggle.
      - minor
      - One instance a unit.
-     - cdac_coarse and cdac_fine are one instance a unit; linearity bench not built yet
+     - cdac_coarse and cdac_fine are one instance a unit; linearity bench (dnl 0.125 LSB at most
+       over 20 samples at tt in the CI run of commit 3df683c)
    * - R8
      - Cz of 9.2 pF exceeds the largest MIM device.
      - minor
@@ -73,7 +74,9 @@ First review
      - The span falls to +-10.73 pF at cap bcs.
      - minor
      - The full range is the code range 0 to 543, with the span in pF given at each corner.
-     - linearity bench and datasheet table, not built yet
+     - datasheet Characteristics (span at each corner from the step bench's fine LSB, 22.51 to
+       25.05 pF, CI of commit 3df683c); the linearity bench prints span_pf at tt; the span at the
+       capacitor corners bcs and wcs is not run
    * - R10
      - An offset designed at the 8 mV limit fails half the seeds.
      - minor

@@ -52,7 +52,7 @@ return to ground at the end of a conversion fires no decision.
 ## Results
 
 The results come from the `signoff run` of both configurations in one .ci/run on a clean clone of
-commit e22701e on 8 cores. The fine CDAC is simulated as extracted from its layout, every other
+commit 3df683c on 8 cores. The fine CDAC is simulated as extracted from its layout, every other
 block on the schematic: hand-written SPICE with junction areas and estimated wire loads. A row's
 worst corner is given, and its margin to the limit.
 
@@ -60,44 +60,65 @@ worst corner is given, and its margin to the limit.
 |---|---|---|---|---|---|
 | function_tt | 0 mistracks of 8 | 0 | | | tt, met |
 | function | 0 mistracks of 8 | 0 | 0 | 0 | every corner, met |
-| step_3pf | +-2 LSB | -0.13 LSB | +0.32 LSB | +0.11 LSB | ss_cold, 1.68 LSB |
-| coarse_step_time | 10 us | 3.33 us | 4.71 us | 3.10 us | ss_cold, 5.29 us |
+| step_3pf | +-2 LSB | -0.34 LSB | -0.91 LSB | -0.23 LSB | ss_cold, 1.09 LSB |
+| coarse_step_time | 10 us | 3.58 us | 5.27 us | 3.27 us | ss_cold, 4.73 us |
 | interferer | 1 LSB | 0 LSB | 0 LSB | 0 LSB | every corner, 1 LSB |
 | offset | 8 mV sigma | 1.68 mV, 30 samples | | | tt, 6.32 mV |
+| dnl | 1 LSB | 0.125 LSB, 20 samples | | | tt, 0.875 LSB |
+| inl | 2 LSB | 0.324 LSB, 20 samples | | | tt, 1.676 LSB |
+| logic_bench | 0 failed checks | 0 of 2014 | | | met |
+| logic_reset | 0 unknown outputs | 0 | | | met |
 | fine_dnl (cdac_fine) | 1 LSB | 0.080 LSB, 20 samples | | | tt, 0.92 LSB |
-| power | 45 nW | 5.29 nW analog, logic missing | | | open: the routed logic's power comes with the flow |
-| dnl, inl, model_agreement, logic and flow rows | | not built | | | open |
+| power | 45 nW | 6.13 nW analog, logic missing | | | open: the routed logic's power comes with the flow |
+| model_agreement and the flow rows | | not built | | | open |
 
 Other figures of the same run:
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| largest code error against the balance code | 0.64 LSB | 0.50 LSB | 1.04 LSB | track |
+| largest code error against the balance code | 0.53 LSB | 1.09 LSB | 0.68 LSB | track |
 | lowest pad voltage (pad_min_mv) | -172 mV | -101 mV | -217 mV | track (14.6 pF scan) |
-| fine LSB at a pad sum of 18.4 pF | 44.04 fF | 46.39 fF | 41.73 fF | step |
-| conversion energy of an unchanged pad pair | 20.66 pJ | | | power |
-| analog sleep, both rails at 1.2 V | 4.51 nW (3.41 nA vdd, 0.34 nA vref) | | | power |
-| analog average at 38 Hz | 5.29 nW | | | power |
+| fine LSB at a pad sum of 18.4 pF | 43.90 fF | 46.22 fF | 41.53 fF | step |
+| coarse unit in fine units (coarse_to_fine) | 32.01 | 32.20 | 31.78 | step |
+| conversion energy of an unchanged pad pair | 21.38 pJ | | | power |
+| analog sleep, both rails at 1.2 V | 5.32 nW (4.09 nA vdd, 0.34 nA vref) | | | power |
+| analog average at 38 Hz | 6.13 nW | | | power |
+| comparator offset taken into the model, 20 samples | -2.93 to +3.47 mV | | | linearity |
+| span, 542 LSB at a pad sum of 18.4 pF | 23.77 to 23.78 pF | | | linearity |
 
-Every converter bench ran to its end at every corner. The track bench at ff_hot had stopped in the
-simulator at 15.08 us in the two runs before, while the comparator's latch regenerated at the
-first decision of its second scan; a 9 fF capacitor on each latch node lets the solver follow the
-regeneration (design notes, Transient runs), at 1.0 ns more decision time at ss_cold. The
-offset fell from 2.27 mV to 1.68 mV in the same revision, which also capped the offset bench's
-step at 0.1 ns (it had stopped in the simulator at ss_cold without the cap). The fine LSB is about
-4 % larger than on the schematic, because the drawn unit carries 0.36 fF of wiring between its
-plates. The planted faults, ungated_plates (plate drivers that ignore pull) and
-neighbour_bit_unit (a layout slip), are both caught: the first moves step_3pf to -39.7, -42.1 and
--44.8 LSB at ss_cold, tt and ff_hot, the second fine_dnl to 1.96 to 2.00 LSB. What is still open
-stands in signoff/pending with its reason, so the converter's run ends in `SIGNOFF OPEN`, the fine
-CDAC's in `SIGNOFF PASS`, and .ci/run ends with pytest's `32 passed`.
+The code error is the capacitance between a conversion's code and its balance code, in fine units,
+with only switched capacitance counted as CDAC and the coarse and fine units taken apart from the
+run's own meters (design notes, Drawn fine CDAC). A tracking conversion ends on one of the two
+codes beside its balance, so errors up to 1 LSB are its quantisation. The 1.09 LSB at ss_cold is
+the last scan of the track bench, which returns from a one-coarse-LSB step: there the pad difference
+at code 296 read +0.13 mV on the way down and -0.05 mV on the way back up, so the comparator's
+decision at a balance 0.09 LSB away depended on the path (design notes, Transient runs). The same
+revision put 9 fF on the short delay's detector outputs (12.91 ns at ss_cold, against 9.14 ns
+before), and the coarse step at ss_cold grew from 4.71 us in the run of commit 9c2744a to 5.27 us,
+about 16 ns a comparison.
 
-The whole .ci/run took 56 minutes (3358 s) on 8 cores with nothing else running, against the
-specification's aim of 30 minutes: the spec checks took 37 minutes (2243 s) and the fault, which
-reruns the step bench at every corner after them, 16 minutes (975 s). The track bench at ss_cold
-alone ran 31 minutes on one core in a `signoff sim` of the same netlists (144,000 time points),
-and each comparison costs about 700 time points, most of them around the logic's handshake
-(design notes, Transient runs), so that bench sets the length of the spec checks.
+Analog sleep rose from 4.51 nW in the CI run of commit e22701e to 5.32 nW (vdd from 3.41 to 4.09
+nA), most of it from the seven kit buffers that now bring `ack` and `threshold` to the logic (0.64
+nA by the Liberty leakage of buf_1), and the conversion energy from 20.66 to 21.38 pJ. The logic
+itself, synthesised onto the kit's cells by `make leakage`, is 189 cells with 27 registers and leaks
+33.3 nW at typical (148.5 nW slow, 75.2 nW fast), above its budget of 19 nW; the three attempts and
+the best figure stand in the design notes (Logic and co-simulation). With the analog 6.1 nW that
+leaves about 5.5 nW under the 45 nW row for the flow's added cells and the logic's switching.
+
+The planted faults are all caught. ungated_plates (plate drivers that ignore pull) moves step_3pf to
+-43.2, -40.9 and -45.4 LSB at tt, ss_cold and ff_hot. wide_coarse_units (every coarse unit drawn two
+fine units large) moves dnl to 1.84 to 1.93 LSB over its 20 samples, carry_reload (the carry
+reloading fine 32 in place of 31) fails 44 checks of the logic bench, and the fine CDAC's layout
+fault neighbour_bit_unit moves fine_dnl to 1.96 to 2.00 LSB. What is still open stands in
+signoff/pending with its reason, so the converter's run ends in `SIGNOFF OPEN`, the fine CDAC's in
+`SIGNOFF PASS`, and .ci/run ends with pytest's `122 passed`.
+
+The whole .ci/run took 92 minutes (5521 s, 455 CPU-minutes) on 8 cores with nothing else running,
+against the specification's aim of 30 minutes: the spec checks took 56 minutes (3338 s), the faults
+34 minutes (2021 s), of which the ungated_plates fault's rerun of the step bench at three corners
+is most. The track bench at ss_cold alone ran 51 minutes on one core, and it sets the length of the
+spec checks. Cutting the cost of a comparison on transistors is the next work, before the staircase
+bench adds its own.
 
 ![Track bench at tt](doc/track_tt.png)
 
@@ -105,6 +126,14 @@ The track bench at tt from the same run (scripts/plot_track.py): the code agains
 of each scan's own simulated capacitors, each comparator decision as the code step it made, the
 pad voltages and the scan and pull signals. The sequence holds equal pads, then the two common-mode
 ends, then a difference held over three scans, a step of one coarse LSB and back.
+
+![DNL and INL at tt](doc/linearity_tt.png)
+
+DNL and INL on the model from the same run (scripts/plot_linearity.py), mismatch sample 7 at tt,
+the one with the largest DNL: the pad difference swept up and down over codes 0 to 543 at a
+constant pad sum of 18.4 pF in steps of 1/32 LSB, with every capacitance and the comparator's
+offset simulated for that sample. Code edges are found to 1/32 LSB, so the figures are quantised to
+0.031 LSB.
 
 Block figures from `signoff sim benches/blocks.toml BENCH --corner C` (block benches on the
 schematic): the comparator's with the latch capacitors of commit 7929691, delay_settle's from the
@@ -136,7 +165,7 @@ placed point-symmetric about the centre. A ring of 52 dummies and the core's two
 tied to vss. Each side's top plates are TopMetal2 straps on one bus, and every unit's bottom plate
 reaches its bit through the same Metal4 stub and Metal3 tracks of equal length, so every bit sees
 the same wiring. signoff/cdac_fine.toml holds the array to zero DRC errors, an LVS match, and
-fine_dnl on the extracted, mismatched pair. In the `signoff run` of CI (commit e22701e) it passed
+fine_dnl on the extracted, mismatched pair. In the `signoff run` of CI (commit 3df683c) it passed
 all three, fine_dnl at most 0.080 LSB over 20 samples at tt, and the planted layout fault (a
 unit of bit 1 wired to bit 2) was caught at 2.0 LSB. `signoff run` draws the mismatch samples at
 tt only, so the other corners come from `signoff sim signoff/cdac_fine.toml bits --corner C
@@ -155,8 +184,8 @@ make test      # signoff run on every configuration in signoff/, then the projec
 
 `make track` prints one line a conversion: the sensor capacitances, how the conversion ended, its
 time, its code, the balance code of its own simulated capacitors, and the error. It runs the whole
-circuit on transistors and takes about 40 minutes on one core. `make test` ends with pytest's own
-summary, after the `signoff run` verdict line.
+circuit on transistors and takes about 45 minutes on one core (44 minutes in the CI run of commit
+3df683c). `make test` ends with pytest's own summary, after the `signoff run` verdict line.
 
 `make model` prints the same table for the same sequence on the behavioural model in under a second,
 so it is the quick first run. The model (model/suctrak_model.sv) solves the charge balance of each
