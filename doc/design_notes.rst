@@ -240,13 +240,14 @@ The short delay's detector stopped the ungated_plates fault at ss_cold
 The track bench's last scan at ss_cold ended 1.09 LSB from its balance
    Symptom: in the CI run of commit 3df683c the track bench at ss_cold ended its last scan, the
    return from the one-coarse-LSB step, at code 297 against a balance of 295.91, 1.09 LSB away,
-   where a tracking conversion should end on one of the two codes beside its balance. The same
-   scan had ended 0.60 LSB away in the run of commit 9c2744a. Not a mistrack (2 LSB), and no row
-   fails, but it is more than the quantisation.
+   where a tracking conversion should end on one of the two codes beside its balance. No scan of
+   the run of commit 9c2744a at ss_cold had ended more than 0.60 LSB away. Not a mistrack (2 LSB),
+   and no row fails, but it is more than the quantisation.
    What the run shows (the bench's printed pad voltages at 10 ns, read around the end of the
    scan): one LSB moves the pad difference by about 0.83 mV there. At code 296 the comparator saw
-   +0.13 mV on the way down and decided down, and -0.05 mV and then -0.14 mV on the two visits on
-   the way back up and decided up each time, so the conversion oscillated between 296 and 297.
+   +0.13 mV on its first visit, on the way down, and decided down; then -0.05 mV coming back from
+   295 and -0.14 mV coming back from 297, and decided up both times, so the conversion ended
+   oscillating between 296 and 297.
    After every step the pad difference was still moving, by 0.04 to 0.18 mV (0.05 to 0.2 LSB), in
    the 130 ns to the next decision, with a sign that depends on the step; the kick at each strobe
    is about 1 mV on pad 1 and has mostly returned by the next one.
