@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/suctrak.toml
 RTL := rtl/counter.sv rtl/tracker.sv rtl/wake.sv rtl/suctrak_logic.sv
-COSIM := $(RTL) rtl/suctrak_cosim.sv
+COSIM := $(RTL) rtl/gated_logic.sv rtl/suctrak_cosim.sv
 
 .PHONY: all logic leakage flow layout extracted crossings tables track hand test unit signoff pending clean tools deps
 

@@ -14,7 +14,7 @@ COMMON_SHARE = 0.49           # pad common mode over vref
 OFFSET_RANGE = 0.025          # volts either side of zero
 OFFSET_RESOLUTION = 1e-5
 TIMING = {"settle_ns": 71.1, "short_ns": 6.8, "decide_ns": 2.2}   # typical block figures
-MODEL_SOURCES = ["rtl/counter.sv", "rtl/tracker.sv", "rtl/wake.sv", "rtl/suctrak_logic.sv",
+MODEL_SOURCES = ["rtl/counter.sv", "rtl/tracker.sv", "rtl/wake.sv", "rtl/suctrak_logic.sv", "rtl/gated_logic.sv",
                  "model/suctrak_model.sv", "model/tb_linearity.sv"]
 PARAMETERS = (["vref", "cz1", "cz2", "cp1", "cp2"]
               + [f"fine{side}_{bit}" for side in (1, 2) for bit in range(FINE_BITS)]

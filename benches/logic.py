@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import leakage  # noqa: E402
 
 RTL = [ROOT / name for name in leakage.RTL]
-MODEL = [ROOT / "model" / "suctrak_model.sv"]
+MODEL = [ROOT / "rtl" / "gated_logic.sv", ROOT / "model" / "suctrak_model.sv"]
 BENCH = ROOT / "benches" / "logic_bench.sv"
 RESET = ROOT / "benches" / "logic_reset.sv"
 PARAMS = ROOT / "model" / "typical.params"

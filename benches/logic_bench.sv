@@ -18,6 +18,15 @@
 // 12. the sequence -1, +71, 0: the sum restarts at +71, wakes, and the unchanged scan clears it
 // 13. ack between scans, with no tick, and ack during a conversion
 // 14. threshold 0 never wakes
+// 15. the kept values after a finished, an aborted and a saturated conversion
+// 16. rst_n and ack while the logic is off
+// 17. a touch whose conversion ends while ack is high wakes once ack has fallen
+// 18. a runt scan, too short to raise ready, changes nothing
+// 19. scan falling and rising again while the rail comes up
+// 20. scan rising again while the rail goes down
+// 21. scan falling at many phases around a decision tick: overrun, then a normal conversion
+// Every scan powers the logic up from its kept values, and the counter monitor checks the code that
+// each power-up restores.
 // Every step of the counter, every closing of the reset switches and every wake is also checked
 // by the monitors below, in every case. Comparisons count as checks, and each miss as a failure.
 
@@ -87,37 +96,49 @@ module logic_bench;
   endtask
 
   // COUNTER MONITOR
-  // Each tick may move the code by exactly one LSB. A carry leaves fine 31 from 62 and a borrow
-  // fine 32 from 1.
+  // Each tick may move the live code by exactly one LSB. A carry leaves fine 31 from 62 and a
+  // borrow fine 32 from 1. The first tick after power-up must reload the kept code, or the reset
+  // code where rst_n is low.
   int  previous_coarse = 8, previous_fine = 16;
+  bit  restoring = 1'b1;
+  bit  reset_due = 1'b0;   // rst_n fell, and the logic takes it at a tick
+  int  restores = 0;
   int  carries [0:15];
   int  borrows [0:15];
   initial for (int k = 0; k < 16; k++) begin carries[k] = 0; borrows[k] = 0; end
 
-  always @(negedge rst_n) begin
-    previous_coarse = 8;
-    previous_fine = 16;
-  end
+  always @(posedge model.ready) restoring = 1'b1;
+  always @(negedge rst_n) reset_due = 1'b1;
+  always @(posedge model.pull) reset_due = 1'b0;
 
   always @(posedge model.tick) begin
-    int was, now;
+    int was, now, kept;
+    kept = code_now();
     #0.5;
-    if (rst_n === 1'b1 && reset_seen) begin
+    if (model.ready === 1'b1 && reset_seen) begin
       was = 32 * previous_coarse + previous_fine;
-      now = code_now();
-      if (now != was) begin
+      now = 32 * model.code_coarse + model.code_fine;
+      if (restoring) begin
+        check(now == kept || (now == 272 && rst_n !== 1'b1), $sformatf("restored code %0d, kept %0d", now, kept));
+        restoring = 1'b0;
+        restores++;
+      end else if (now == 272 && reset_due) begin
+        reset_due = 1'b0;
+      end else if (now != was) begin
         check(now == was + 1 || now == was - 1, $sformatf("code step from %0d to %0d", was, now));
-        if (coarse == previous_coarse + 1) begin
-          check(previous_fine == 62 && fine == 31, $sformatf("carry from fine %0d to %0d", previous_fine, fine));
+        if (model.code_coarse == previous_coarse + 1) begin
+          check(previous_fine == 62 && model.code_fine == 31,
+                $sformatf("carry from fine %0d to %0d", previous_fine, model.code_fine));
           carries[previous_coarse]++;
         end
-        if (coarse == previous_coarse - 1) begin
-          check(previous_fine == 1 && fine == 32, $sformatf("borrow from fine %0d to %0d", previous_fine, fine));
+        if (model.code_coarse == previous_coarse - 1) begin
+          check(previous_fine == 1 && model.code_fine == 32,
+                $sformatf("borrow from fine %0d to %0d", previous_fine, model.code_fine));
           borrows[previous_coarse]++;
         end
       end
-      previous_coarse = coarse;
-      previous_fine = fine;
+      previous_coarse = model.code_coarse;
+      previous_fine = model.code_fine;
     end
   end
 
@@ -151,15 +172,18 @@ module logic_bench;
   // WAKE REFERENCE
   // The plan's rule on each conversion's net step: the sum adds a step in its own direction,
   // restarts on one the other way, clears on none, and wake rises when its size reaches a
-  // non-zero threshold. The first conversion after reset is not counted.
+  // non-zero threshold. The first conversion after reset is not counted. A touch that ends while
+  // ack is high wakes at the first conversion that ends with ack low.
   int  sum = 0;
   bit  counted = 1'b0;
   bit  wake_expected = 1'b0;
+  bit  pending_expected = 1'b0;
 
   always @(negedge rst_n) begin
     sum = 0;
     counted = 1'b0;
     wake_expected = 1'b0;
+    pending_expected = 1'b0;
   end
   always @(posedge ack) wake_expected = 1'b0;
 
@@ -170,7 +194,12 @@ module logic_bench;
       if (net == 0)                                    sum = 0;
       else if (sum == 0 || (net > 0) == (sum > 0))     sum += net;
       else                                             sum = net;
-      if (threshold != 0 && (sum >= int'(threshold) || -sum >= int'(threshold)) && ack !== 1'b1) wake_expected = 1'b1;
+      if (threshold == 0) begin
+        pending_expected = 1'b0;
+      end else if (sum >= int'(threshold) || -sum >= int'(threshold) || pending_expected) begin
+        pending_expected = (ack === 1'b1);
+        if (ack !== 1'b1) wake_expected = 1'b1;
+      end
     end
     counted = 1'b1;
     #1;
@@ -179,7 +208,8 @@ module logic_bench;
   end
 
   // CASES
-  int code;
+  int  code, code_restores;
+  real late [0:3] = '{0.5, 2.0, 5.0, 50.0};
 
   initial begin
     wait (model.loaded);
@@ -244,7 +274,7 @@ module logic_bench;
     // 7. COMPARATOR THAT NEVER RESOLVES
     force model.outp = 1'b0;
     force model.outn = 1'b0;
-    scan_for(20000, 100);
+    scan_for(20000, 300);
     check(overrun === 1'b1 && done === 1'b0, "a silent comparator ends in overrun");
     #1900;
     check(model.reset === 1'b1 && model.run === 1'b0, "idle after a silent comparator");
@@ -335,6 +365,109 @@ module logic_bench;
     scan_for(20000);
     check(wake === 1'b0, "threshold 0 woke");
 
+    // 15. KEPT VALUES AFTER A FINISHED, AN ABORTED AND A SATURATED CONVERSION
+    threshold = 6'd0;
+    move_by(30);
+    scan_for(20000);
+    code = code_now();
+    check(done === 1'b1 && overrun === 1'b0, "finished conversion before a power-down");
+    scan_for(20000);
+    check(done === 1'b1 && code_now() == code && decisions == 4,
+          $sformatf("after a finished conversion: code %0d from %0d, %0d decisions", code_now(), code, decisions));
+    code = code_now() + 80;
+    balance_at(code + 0.5);
+    scan_for(1500);
+    check(overrun === 1'b1 && done === 1'b0 && code_now() > start_code && code_now() < code,
+          $sformatf("aborted conversion before a power-down: code %0d", code_now()));
+    scan_for(20000);
+    check(done === 1'b1 && code_now() == code, $sformatf("after an aborted conversion: code %0d, not %0d", code_now(), code));
+    balance_at(700.0);
+    scan_for(60000);
+    scan_for(20000);
+    check(done === 1'b1 && code_now() == 543 && decisions == 1, "after a saturated conversion");
+
+    // 16. RST_N AND ACK WHILE THE LOGIC IS OFF
+    check(model.ready === 1'b0, "the logic is off between scans");
+    rst_n = 1'b0;
+    #50;
+    check(code_now() == 272 && done === 1'b0 && overrun === 1'b0 && wake === 1'b0, "rst_n while the logic is off");
+    rst_n = 1'b1;
+    balance_at(271.5);
+    threshold = 6'd4;
+    scan_for(20000);
+    check(done === 1'b1 && (code_now() == 271 || code_now() == 272) && wake === 1'b0,
+          "first conversion after a reset while off");
+    move_by(10);
+    scan_for(20000);
+    check(wake === 1'b1, "no wake on 10 of 4");
+    ack = 1'b1;
+    #50;
+    check(model.ready === 1'b0 && wake === 1'b0, "ack while the logic is off");
+    ack = 1'b0;
+
+    // 17. A TOUCH THAT ENDS WHILE ACK IS HIGH
+    threshold = 6'd16;
+    scan_for(20000);
+    move_by(20);
+    ack = 1'b1;
+    scan_for(20000);
+    check(wake === 1'b0, "wake while ack is high");
+    #1000 ack = 1'b0;
+    #1000;
+    check(wake === 1'b0, "wake before a conversion ended with ack low");
+    scan_for(20000);
+    check(wake === 1'b1, "a touch that ended under ack never woke");
+    ack = 1'b1;
+    #10 ack = 1'b0;
+    scan_for(20000);
+    check(wake === 1'b0, "wake came back without a touch");
+
+    // 18. RUNT SCAN
+    threshold = 6'd0;
+    code = code_now();
+    code_restores = restores;
+    scan_for(0.5 * model.READY_NS);
+    check(restores == code_restores && model.ready === 1'b0, "a runt scan powered the logic up");
+    check(done === 1'b1 && overrun === 1'b0 && code_now() == code, "a runt scan changed the pins");
+
+    // 19. SCAN FALLING AND RISING AGAIN WHILE THE RAIL COMES UP
+    move_by(5);
+    scan = 1'b1;
+    #(0.5 * model.READY_NS) scan = 1'b0;
+    #(0.2 * model.READY_NS) scan = 1'b1;
+    #20000 scan = 1'b0;
+    #2000;
+    check(done === 1'b1 && code_now() == code + 5, $sformatf("scan again during power-up: code %0d", code_now()));
+
+    // 20. SCAN RISING AGAIN WHILE THE RAIL GOES DOWN
+    foreach (late[k]) begin
+      code = code_now();
+      move_by(3);
+      scan = 1'b1;
+      #20000 scan = 1'b0;
+      #(late[k]) scan = 1'b1;
+      #20000 scan = 1'b0;
+      #2000;
+      check(done === 1'b1 && code_now() == code + 3,
+            $sformatf("scan again %0.1f ns into power-down: code %0d from %0d", late[k], code_now(), code));
+    end
+
+    // 21. SCAN FALLING AT MANY PHASES AROUND A DECISION TICK
+    for (int k = 0; k < 41; k++) begin
+      real phase;
+      phase = -0.5 * model.short_ns + k * 0.025 * model.short_ns;
+      balance_at(code_now() > 300 ? 200.5 : 400.5);
+      scan = 1'b1;
+      repeat (6) @(posedge model.outn or posedge model.outp);
+      #(model.short_ns + phase) scan = 1'b0;
+      #3000;
+      check(overrun === 1'b1 && done === 1'b0, $sformatf("scan falling %0.2f ns from a decision tick ended in done", phase));
+      code = code_now() > 300 ? 201 : 400;
+      scan_for(60000);
+      check(done === 1'b1 && overrun === 1'b0 && code_now() == code,
+            $sformatf("after scan fell %0.2f ns from a decision tick: code %0d", phase, code_now()));
+    end
+
     check(model.faults == 0, $sformatf("%0d sequence faults in the model", model.faults));
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
@@ -343,7 +476,7 @@ module logic_bench;
 
   // A hang is a failure too.
   initial begin
-    #2e6;
+    #2e7;
     $display("FAIL the bench did not finish");
     $display("checks = %0d", checks);
     $display("failures = %0d", failures + 1);

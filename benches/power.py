@@ -13,7 +13,8 @@ import logic_power  # noqa: E402
 
 DECK = ROOT / "benches" / "power.sp"
 FLOW = ROOT / "flow" / "run.py"
-COSIM = ["rtl/counter.sv", "rtl/tracker.sv", "rtl/wake.sv", "rtl/suctrak_logic.sv", "rtl/suctrak_cosim.sv"]
+COSIM = ["rtl/counter.sv", "rtl/tracker.sv", "rtl/wake.sv", "rtl/suctrak_logic.sv", "rtl/gated_logic.sv",
+         "rtl/suctrak_cosim.sv"]
 BLOCKS = ["pad_frontend", "cdac_coarse", "cdac_fine", "cdac_driver", "comparator", "delay_settle", "delay_short"]
 LOGIC_CORNER = "tt"           # the corner of the typical Liberty
 SCAN_HZ = 38

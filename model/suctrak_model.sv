@@ -17,6 +17,8 @@ module suctrak_model (
   localparam real SETTLE_FALL_NS      = 1.0;   // delay_settle's fast reset edge
   localparam real COMPARATOR_RESET_NS = 0.5;
   localparam real RUN_FILTER_NS       = 0.2;   // about the chains' run buffers
+  localparam real READY_NS            = 100.0; // header on to ready
+  localparam real READY_FALL_NS       = 1.0;
 
   // PARAMETERS
   real vref, cz1, cz2, cp1, cp2, offset, settle_ns, short_ns, decide_ns;
@@ -34,17 +36,84 @@ module suctrak_model (
   int faults = 0;      // edges that the analog blocks could not follow
   int decisions = 0;
 
-  // LOGIC
-  logic outp = 1'b0, outn = 1'b0, tick, sampled;
-  logic reset_n, pull_n, run_n, req_n, step_n, strobe_n;
-  logic reset, pull, run, req, step, strobe;
+  // GATED LOGIC
+  // The logic's outputs float while its rail is off, and isolation gates on the always-on side
+  // hold each block at rest until ready rises.
+  logic       outp = 1'b0, outn = 1'b0, tick, sampled;
+  logic       power, ready = 1'b0;
+  logic       reset_n, pull_n, run_n, req_n, step_n, strobe_n, save_n, busy_n;
+  logic       reset, pull, run, req, step, strobe, save, busy;
+  logic [3:0] code_coarse;
+  logic [5:0] code_fine, new_remaining;
+  logic       new_sign, new_pending, wake_set;
+  logic [1:0] new_outcome;
 
-  suctrak_logic u_logic (
-    .rst_n, .scan, .outp, .outn, .tick, .sampled, .ack, .threshold,
-    .reset_n, .pull_n, .run_n, .req_n, .step_n, .strobe_n, .coarse, .fine, .done, .overrun, .wake
+  // KEEP
+  logic [3:0] kept_coarse;
+  logic [5:0] kept_fine, kept_remaining;
+  logic       kept_sign, kept_pending, kept_wake;
+  logic [1:0] kept_outcome;
+
+  gated_logic u_gated (
+    .power, .rst_n, .ready, .scan, .outp, .outn, .tick, .sampled, .ack, .threshold, .kept_coarse, .kept_fine,
+    .kept_remaining, .kept_sign, .kept_pending, .kept_outcome,
+    .reset_n, .pull_n, .run_n, .req_n, .step_n, .strobe_n, .save_n, .busy_n, .coarse(code_coarse),
+    .fine(code_fine), .remaining(new_remaining), .sign_up(new_sign), .pending(new_pending),
+    .outcome(new_outcome), .wake_set
   );
 
-  assign {reset, pull, run, req, step, strobe} = ~{reset_n, pull_n, run_n, req_n, step_n, strobe_n};
+  assign reset = !(reset_n && ready);
+  assign {pull, run, req, step, strobe, save, busy} = ~{pull_n, run_n, req_n, step_n, strobe_n, save_n, busy_n} & {7{ready}};
+
+  // LOGIC POWER
+  // The header follows scan or busy, and ready follows the header once the rail is up, or at once
+  // when it turns off. An edge that the next edge overtakes is dropped.
+  int power_edges = 0;
+
+  assign power = scan || busy;
+
+  task automatic pass_power(input int edge_number, input logic level);
+    #(level ? READY_NS : READY_FALL_NS);
+    if (edge_number == power_edges) ready = level;
+  endtask
+
+  always @(power) begin
+    power_edges++;
+    fork
+      pass_power(power_edges, power);
+    join_none
+  end
+
+  // KEEP LATCHES
+  // Written while save is high, reset by rst_n at any time, and wake cleared by ack at any time.
+  always_latch begin
+    if (!rst_n) begin
+      kept_coarse    = 4'd8;
+      kept_fine      = 6'd16;
+      kept_remaining = 6'd0;
+      kept_sign      = 1'b0;
+      kept_pending   = 1'b0;
+      kept_outcome   = 2'b00;
+    end else if (save) begin
+      kept_coarse    = code_coarse;
+      kept_fine      = code_fine;
+      kept_remaining = new_remaining;
+      kept_sign      = new_sign;
+      kept_pending   = new_pending;
+      kept_outcome   = new_outcome;
+    end
+  end
+
+  always_latch begin
+    if (!rst_n || ack) kept_wake = 1'b0;
+    else if (save && wake_set) kept_wake = 1'b1;
+  end
+
+  assign coarse  = kept_coarse;
+  assign fine    = kept_fine;
+  assign wake    = kept_wake;
+  assign done    = reset && kept_outcome == 2'b10;
+  assign overrun = reset && kept_outcome == 2'b11;
 
   task automatic set_sensors(input real sensor1, input real sensor2);
     cs1 = sensor1;
@@ -222,13 +291,14 @@ module suctrak_model (
     end
   endtask
 
-  always @(coarse or fine or pull or reset or sensors_changed) begin
+  // The plates follow the logic's live code, which reaches the keep pins only at the end.
+  always @(code_coarse or code_fine or pull or reset or sensors_changed) begin
     if (loaded) begin
-      q1 = fine_q1[fine] + coarse_q1[coarse];
-      q2 = fine_q2[fine] + coarse_q2[coarse];
       t1 = cs1 + cz1 + cdac1 + cp1;
       t2 = cs2 + cz2 + cdac2 + cp2;
       if (pull === 1'b1 && reset === 1'b0) begin
+        q1 = fine_q1[code_fine] + coarse_q1[code_coarse];
+        q2 = fine_q2[code_fine] + coarse_q2[code_coarse];
         v1 = vref * (cz1 + q1) / t1;
         v2 = vref * (cz2 + q2) / t2;
       end else begin

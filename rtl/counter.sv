@@ -4,8 +4,12 @@
 module counter (
   input  logic       clk,
   input  logic       rst_n,
+  input  logic       clear,       // take the reset code on this edge
   input  logic       step,        // move one LSB on this edge
   input  logic       up,          // direction of the move
+  input  logic       load,        // take the kept code on this edge
+  input  logic [3:0] kept_coarse,
+  input  logic [5:0] kept_fine,
   output logic [3:0] coarse,
   output logic [5:0] fine,
   output logic       saturated    // code 543 going up, or 0 going down
@@ -36,6 +40,12 @@ module counter (
     if (!rst_n) begin
       coarse <= 4'd8;
       fine   <= 6'd16;
+    end else if (clear) begin
+      coarse <= 4'd8;
+      fine   <= 6'd16;
+    end else if (load) begin
+      coarse <= kept_coarse;
+      fine   <= kept_fine;
     end else if (step && !saturated) begin
       fine   <= fine ^ {fine_carry[5] ^ toggle, fine_carry[4:0]};
       coarse <= coarse ^ ({4{toggle}} & coarse_carry);

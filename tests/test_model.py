@@ -201,14 +201,15 @@ def test_track_counts_overruns_and_large_errors_as_mistracks(images, tmp_path, c
 # KNOWN ANSWERS
 
 def test_unchanged_pads_take_four_comparisons_of_the_delays(images, tmp_path):
-    # Three short delays reach the first comparison, each comparison takes settle, decide and short,
-    # each of the three steps back takes two short delays, and the pads settle once more before done.
+    # The rail comes up in the model's 100 ns, the restore takes two short delays, three more reach
+    # the first comparison, each comparison takes settle, decide and short, each of the three steps
+    # back takes two short delays, and the pads settle once more before done.
     values = read_params()
     values.update(settle_ns=90.0, short_ns=7.0, decide_ns=3.0)
     params = write_params(tmp_path / "slow.params", values)
     text = passed(run(images["tb_track"], f"+params={params}"))
     rows = [line.split() for line in text.splitlines()[1:9]]
-    expected = (5 * 90.0 + 4 * 3.0 + 16 * 7.0) / 1000
+    expected = (100.0 + 5 * 90.0 + 4 * 3.0 + 18 * 7.0) / 1000
     for number in (1, 2, 3, 5, 6):
         assert float(rows[number - 1][5]) == pytest.approx(expected, abs=1e-3), text
 

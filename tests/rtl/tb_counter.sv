@@ -3,9 +3,9 @@
 
 module tb_counter;
 
-  logic       clk = 1'b0, rst_n = 1'b1, step = 1'b0, up = 1'b0;
-  logic [3:0] coarse;
-  logic [5:0] fine;
+  logic       clk = 1'b0, rst_n = 1'b1, clear = 1'b0, step = 1'b0, up = 1'b0, load = 1'b0;
+  logic [3:0] coarse, kept_coarse = 4'd11;
+  logic [5:0] fine, kept_fine = 6'd37;
   logic       saturated;
   int         failures = 0;
   int         code, previous;
@@ -80,6 +80,23 @@ module tb_counter;
     #1 clk = 1'b1;
     #1 clk = 1'b0;
     if (32 * coarse + fine != previous) begin $display("FAIL the code moved without step"); failures++; end
+
+    // LOAD AND CLEAR
+    // load takes the kept code and clear the reset code, each on its edge and over a step.
+    step = 1'b1;
+    load = 1'b1;
+    #1 clk = 1'b1;
+    #1 clk = 1'b0;
+    load = 1'b0;
+    expect_code(11, 37, "load over a step");
+    clear = 1'b1;
+    load = 1'b1;
+    #1 clk = 1'b1;
+    #1 clk = 1'b0;
+    clear = 1'b0;
+    load = 1'b0;
+    step = 1'b0;
+    expect_code(8, 16, "clear over a load");
 
     $display("counter failures = %0d", failures);
     $finish;

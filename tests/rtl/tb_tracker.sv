@@ -3,12 +3,15 @@
 
 module tb_tracker;
 
-  logic        rst_n = 1'b1, scan = 1'b0, outp = 1'b0, outn = 1'b0, tick = 1'b0, sampled = 1'b0, ack = 1'b0;
+  logic        rst_n = 1'b1, ready = 1'bx, scan = 1'b0, outp = 1'b0, outn = 1'b0, tick = 1'b0, sampled = 1'b0;
+  logic        ack = 1'b0;
   logic [5:0]  threshold = 6'd0;
-  logic        reset_n, pull_n, run_n, req_n, step_n, strobe_n;
-  logic        reset, pull, run, req, step, strobe, done, overrun, wake;
-  logic [3:0]  coarse;
-  logic [5:0]  fine;
+  logic        reset_n, pull_n, run_n, req_n, step_n, strobe_n, save_n, busy_n;
+  logic        reset, pull, run, req, step, strobe, save, busy, done, overrun;
+  logic [3:0]  coarse, kept_coarse = 4'd8;
+  logic [5:0]  fine, remaining, kept_fine = 6'd16, kept_remaining = 6'd0;
+  logic        sign_up, pending, wake_set, kept_sign = 1'b0, kept_pending = 1'b0;
+  logic [1:0]  outcome, kept_outcome = 2'b00;
   real         balance = 271.5;
   int          failures = 0;
   int          decisions = 0;
@@ -16,9 +19,22 @@ module tb_tracker;
   logic        last_up;
   realtime     pull_fell, reset_rose;
 
-  assign {reset, pull, run, req, step, strobe} = ~{reset_n, pull_n, run_n, req_n, step_n, strobe_n};
+  assign {reset, pull, run, req, step, strobe, save, busy} = ~{reset_n, pull_n, run_n, req_n, step_n, strobe_n, save_n, busy_n};
 
   suctrak_logic dut (.*);
+
+  // KEEP STAND-IN
+  // The rail stays up here, so the kept values are only written, and read back at power-up.
+  always_latch if (save) begin
+    kept_coarse    = coarse;
+    kept_fine      = fine;
+    kept_remaining = remaining;
+    kept_sign      = sign_up;
+    kept_pending   = pending;
+    kept_outcome   = outcome;
+  end
+  assign done    = reset && kept_outcome == 2'b10;
+  assign overrun = reset && kept_outcome == 2'b11;
 
   // ANALOG STAND-IN
   always @(step) tick <= #5 step && run;
@@ -64,8 +80,8 @@ module tb_tracker;
   int code;
 
   initial begin
-    #5 rst_n = 1'b0;
-    #10 rst_n = 1'b1;
+    #5 ready = 1'b0;
+    #10 ready = 1'b1;
     #200;
     if (!reset || pull || run || done || overrun) begin
       $display("FAIL idle outputs after reset");
