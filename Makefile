@@ -49,6 +49,7 @@ tables: | tools
 	$(PYTHON) sizing/op_comparator.py --out build
 	$(PYTHON) sizing/width.py --out build
 	$(PYTHON) sizing/delay.py --out build
+	$(PYTHON) sizing/droop.py --out build
 
 # MAIN JOB: the tracking sequence at typical, with its codes
 track: logic

@@ -22,7 +22,7 @@ export FAST_LIB_FILES = $(KIT_LIBERTY)/sg13g2_stdcell_fast_1p32V_m40C.lib
 # The platform takes ABC's period from a literal -period in the SDC, which this SDC computes, so the
 # fast budget is given here.
 export ABC_AREA = 1
-export ABC_CLOCK_PERIOD_IN_PS = 4541
+export ABC_CLOCK_PERIOD_IN_PS = 4101
 
 # CELLS
 # Drive strengths above 1 (above 2 for buffers and inverters) are kept out, because the handshake

@@ -17,6 +17,7 @@ KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{}.lib"
 STAGE = "ihp-sg13g2/suctrak_logic/base"
 PHYSICAL = re.compile(r"sg13g2_(fill|decap)_\d+")
 REGISTER = re.compile(r"sg13g2_(df|dl|sdf)\w*")
+ASYNCHRONOUS = ("scan", "rst_n", "ack")   # inputs with no timing relation to tick
 
 
 class FlowError(Exception):
@@ -131,6 +132,12 @@ def time_corner(folder, corner, results):
         setup, hold = float(figures["setup_slack_ns"]), float(figures["hold_slack_ns"])
     except (KeyError, ValueError):
         raise FlowError(f"no slack in {log}") from None
+    for port in ASYNCHRONOUS:
+        count = figures.get(f"{port}_registers")
+        if count is None:
+            raise FlowError(f"no register count for {port} in {log}")
+        if count != "1":
+            raise FlowError(f"{port} enters {count} registers at the {corner} corner, not one")
     instances = re.findall(r"(?m)^instance (\S+) (\S+) (\S+)$", text)
     if not instances:
         raise FlowError(f"no instances listed in {log}")

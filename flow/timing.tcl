@@ -24,6 +24,20 @@ report_checks -path_delay min -group_path_count 40 -format end
 puts "figure setup_slack_ns [sta::format_time [sta::worst_slack_cmd max] 4]"
 puts "figure hold_slack_ns [sta::format_time [sta::worst_slack_cmd min] 4]"
 
+# ONE REGISTER FOR EACH ASYNCHRONOUS INPUT
+# scan, rst_n and ack may reach other gates, which only ask for a tick, but the data input of
+# exactly one register each.
+foreach port {scan rst_n ack} {
+  set registers 0
+  foreach pin [get_fanout -from [get_ports $port] -endpoints_only -flat] {
+    set instance [get_cells -quiet -of_objects $pin]
+    if {$instance ne "" && [regexp {^sg13g2_(df|dl|sdf)} [get_property $instance ref_name]]} {
+      incr registers
+    }
+  }
+  puts "figure ${port}_registers $registers"
+}
+
 # INSTANCES
 foreach instance [[ord::get_db_block] getInsts] {
   puts "instance [$instance getName] [[$instance getMaster] getName] [[$instance getMaster] getType]"
