@@ -3,8 +3,10 @@
 
 * SOLVER PACING
 * The charge on each pacing capacitor swings fast enough to bound the solver's step: under 2 ns
-* while run is high, under about 0.2 ns while delay_short is in flight (step and tick differ), and
-* under about 0.04 ns while the comparator decides (its clock high and its outputs still equal). A
+* while run is high, under about 0.2 ns while delay_short is in flight (step and tick differ) and
+* while the gated rail comes up (power high, ready still low), and under about 0.04 ns while the
+* comparator decides (its clock high and its outputs still equal). logic_power's rail detector
+* climbs at about 25 mV/ns, and the track bench at tt stopped on it in steps of 5 ns. A
 * detector trip or a latch decision taken in steps near its own time constant is a failure that
 * ngspice 45 cannot retry from: delay_short's trip in steps of 0.5 to 4 ns, the latch regenerating
 * from a 0.4 mV difference at ss_cold in steps of 0.2 ns, and the latch's tail nodes collapsing at tt
@@ -16,6 +18,9 @@ Cpace pace 0 1p
 Bpace_short pace_short_drive 0 v = 20m * abs(v(xdut.step) - v(xdut.tick)) / {vdd} * sin(2 * pi * time / 2n)
 Rpace_short pace_short_drive pace_short 1k
 Cpace_short pace_short 0 1p
+Bpace_rail pace_rail_drive 0 v = 20m * v(xdut.power) / {vdd} * (1 - v(xdut.ready) / {vdd}) * sin(2 * pi * time / 2n)
+Rpace_rail pace_rail_drive pace_rail 1k
+Cpace_rail pace_rail 0 1p
 Bpace_latch pace_latch_drive 0 v = 40m * v(xdut.clk) / {vdd} * (1 - abs(v(xdut.outp) - v(xdut.outn)) / {vdd}) * sin(2 * pi * time / 0.25n)
 Rpace_latch pace_latch_drive pace_latch 1k
 Cpace_latch pace_latch 0 1p

@@ -70,6 +70,8 @@ Cload_wake wake 0 20f
 .include ../cells/comparator.sp
 .include ../cells/delay_settle.sp
 .include ../cells/delay_short.sp
+.include ../cells/logic_power.sp
+.include ../cells/keep.sp
 
 * CO-SIMULATED LOGIC
 * The outputs change 1 ns after the inputs, about a routed gate's delay. With 10 ps the solver could

@@ -1,10 +1,9 @@
-// Activity of the logic over one 38 Hz scan period: one conversion of an unchanged pad pair and the sleep after it.
+// Activity of the gated logic over one 38 Hz scan: from the scan edge that powers it up to the fall of its header.
 `timescale 1ns/1ps
 
 module logic_activity;
 
-  localparam real PERIOD_NS    = 1.0e9 / 38.0;
-  localparam real SCAN_HIGH_NS = PERIOD_NS / 2.0;
+  localparam real SCAN_HIGH_NS = 20000.0;
   localparam real SENSOR       = 9.2e-12;
   localparam real FINGER       = 0.5e-12;
   localparam int  RESET_CODE   = 272;
@@ -17,7 +16,7 @@ module logic_activity;
 
   suctrak_model model (.*);
 
-  // COUNTS OVER THE DUMPED PERIOD
+  // COUNTS OVER THE DUMPED SCAN
   // The kit's cell models have no delays, so a decoded output can pulse for zero time while its
   // registers change together. Such a pulse counts as a glitch and not as an ending.
   bit dumping = 1'b0;
@@ -41,12 +40,13 @@ module logic_activity;
   join_none
 
   // SEQUENCE
-  // The pads stay equal, so the conversion starts from the reset code at its own balance, as the
-  // power deck's second scan does. The dump starts on the scan edge, so the VCD spans exactly one
-  // scan period.
+  // The pads stay equal. A first scan converts from the reset code, so the dumped scan is that of a
+  // pad pair that has not changed, as the power deck's second scan is. The dump starts on the scan
+  // edge and ends as the header turns off, when the logic loses its state, so the VCD spans exactly
+  // the time that the rail is on.
   initial begin
-    string vcd;
-    int    start_code;
+    string   vcd;
+    realtime start;
 
     if (!$value$plusargs("vcd=%s", vcd)) $fatal(1, "logic_activity: no VCD file, give +vcd=FILE");
     wait (model.loaded);
@@ -54,20 +54,23 @@ module logic_activity;
 
     #100 rst_n = 1'b0;
     #200 rst_n = 1'b1;
-    #1000;
-    start_code = 32 * coarse + fine;
-    if (start_code != RESET_CODE) $fatal(1, "logic_activity: code %0d after reset, not %0d", start_code, RESET_CODE);
+    #1000 scan = 1'b1;
+    #(SCAN_HIGH_NS) scan = 1'b0;
+    #2000;
+    if (32 * coarse + fine != RESET_CODE && 32 * coarse + fine != RESET_CODE - 1)
+      $fatal(1, "logic_activity: code %0d after the first scan, not by %0d", 32 * coarse + fine, RESET_CODE);
 
     $dumpfile(vcd);
-    $dumpvars(0, model.u_logic);
+    $dumpvars(0, model.u_gated.u_logic);
     dumping = 1'b1;
+    start = $realtime;
     scan = 1'b1;
-    #(SCAN_HIGH_NS);
-    scan = 1'b0;
-    #(PERIOD_NS - SCAN_HIGH_NS);
+    #(SCAN_HIGH_NS) scan = 1'b0;
+    wait (model.power === 1'b0);
     $dumpflush;
+    dumping = 1'b0;
 
-    $display("period_ns = %.3f", PERIOD_NS);
+    $display("on_ns = %.3f", $realtime - start);
     $display("ticks = %0d", ticks);
     $display("conversions = %0d", conversions);
     $display("overruns = %0d", overruns);

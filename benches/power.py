@@ -9,16 +9,20 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+import cell_leakage  # noqa: E402
 import logic_power  # noqa: E402
 
 DECK = ROOT / "benches" / "power.sp"
 FLOW = ROOT / "flow" / "run.py"
 COSIM = ["rtl/counter.sv", "rtl/tracker.sv", "rtl/wake.sv", "rtl/suctrak_logic.sv", "rtl/gated_logic.sv",
          "rtl/suctrak_cosim.sv"]
-BLOCKS = ["pad_frontend", "cdac_coarse", "cdac_fine", "cdac_driver", "comparator", "delay_settle", "delay_short"]
-LOGIC_CORNER = "tt"           # the corner of the typical Liberty
+BLOCKS = ["pad_frontend", "cdac_coarse", "cdac_fine", "cdac_driver", "comparator", "delay_settle", "delay_short",
+          "logic_power", "keep"]
 SCAN_HZ = 38
-ANALOG = ["conversion2_us", "conversion_energy_pj", "sleep_vdd_na", "sleep_vref_na", "sleep_nw"]
+LIBERTY_VDD = 1.2             # the typical Liberty's supply, at which the switching energy is reported
+COUNTED_VDD = 1.2             # every sleep current is counted at 1.2 V, as the average-power figure is defined
+ANALOG = ["conversion2_us", "conversion_energy_pj", "sleep_vdd_na", "sleep_vref_na", "sleep_nw", "on_us", "recharge_pj",
+          "rail_start_mv", "header_off_na"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SPICE_FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b.*$|^.*(timestep too small|simulation\(s\) aborted|no such vector|"
                            r"undefined parameter|unable to open|too (few|many) parameters|measure.*failed|= *failed\s*$).*$")
@@ -108,7 +112,7 @@ def analog(folder, header, netlist):
 # ROUTED LOGIC
 
 def routed_logic(folder):
-    """The flow in its own folder; returns its netlist and parasitics."""
+    """The flow in its own folder; returns its netlist, parasitics and cell counts."""
     if not FLOW.is_file():
         raise BenchError(f"{FLOW.relative_to(ROOT)} is missing, so there is no routed logic to take the power of")
     folder.mkdir(parents=True, exist_ok=True)
@@ -131,48 +135,69 @@ def routed_logic(folder):
         sys.stdout.flush()
         os.dup2(saved, 1)
         os.close(saved)
-    netlist, spef = (result.get(key) if isinstance(result, dict) else None for key in ("netlist", "spef"))
+    netlist, spef, counts = (result.get(key) if isinstance(result, dict) else None for key in ("netlist", "spef", "counts"))
     for what, path in (("netlist", netlist), ("spef", spef)):
         if not path or not Path(path).is_file():
             raise BenchError(f"the flow returned no routed {what} (got {path!r}); see {folder / 'flow.log'}")
-    return Path(netlist), Path(spef)
+    if not counts:
+        raise BenchError(f"the flow returned no cell counts; see {folder / 'flow.log'}")
+    return Path(netlist), Path(spef), counts
 
 
 # MAIN
+# The average is the conversion energy of an unchanged pad pair and the rail's recharge, each once a
+# scan, the always-on blocks' sleep current and the header's off current, and the gated logic's
+# leakage while the header is on and its switching. The logic's leakage is the typical Liberty's,
+# scaled to the corner by its cells simulated at both; its switching is the typical Liberty's at
+# 1.2 V, scaled by the square of the corner's supply elsewhere (an estimate).
 
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
-    corner = environment("SIGNOFF_CORNER")
+    conditions = {"process": environment("SIGNOFF_PROCESS"), "vdd": float(environment("SIGNOFF_VDD")),
+                  "temp": float(environment("SIGNOFF_TEMP"))}
 
     found = analog(folder, header, netlist)
-    analog_nw = found["conversion_energy_pj"] * 1e-12 * SCAN_HZ * 1e9 + found["sleep_nw"]
-    print(f"conversion_us = {found['conversion2_us']:.4f}")
-    print(f"conversion_energy_pj = {found['conversion_energy_pj']:.4f}")
-    print(f"sleep_vdd_na = {found['sleep_vdd_na']:.4f}")
-    print(f"sleep_vref_na = {found['sleep_vref_na']:.4f}")
-    print(f"sleep_nw = {found['sleep_nw']:.4f}")
-    print(f"analog_average_nw = {analog_nw:.4f}")
+    if found["rail_start_mv"] > 50:
+        raise BenchError(f"the rail meter's rail started at {found['rail_start_mv']:.1f} mV, not empty")
+    conversion_nw = found["conversion_energy_pj"] * 1e-12 * SCAN_HZ * 1e9
+    recharge_nw = found["recharge_pj"] * 1e-12 * SCAN_HZ * 1e9
+    header_nw = found["header_off_na"] * COUNTED_VDD
+    for name in ANALOG:
+        print(f"{name} = {found[name]:.4f}")
     sys.stdout.flush()
 
-    # The logic's figure is the typical Liberty's, so at any other corner the bench stops at the
-    # analog part and prints no average.
-    if corner != LOGIC_CORNER:
-        print(f"power: no logic power and no average at corner {corner}, only at {LOGIC_CORNER}", file=sys.stderr)
-        return
+    gates, parasitics, counts = routed_logic(folder / "flow")
+    activity = logic_power.activity_power(gates, parasitics, folder / "activity")
+    leakage_w, ratio = cell_leakage.leakage_at(counts, conditions, folder / "cells")
+    liberty_text = logic_power.leakage.liberty_path("typical").read_text()
+    rail_f = logic_power.rail_capacitance(parasitics, counts, liberty_text)
+    on_s = found["on_us"] * 1e-6
+    supply_scale = (conditions["vdd"] / LIBERTY_VDD) ** 2
 
-    gates, parasitics = routed_logic(folder / "flow")
-    logic = logic_power.activity_power(gates, parasitics, folder / "activity")
-    print(f"logic_ticks = {logic['logic_ticks']:.0f}")
-    print(f"logic_leakage_nw = {logic['logic_leakage_nw']:.4f}")
-    print(f"logic_switching_nw = {logic['logic_switching_nw']:.4f}")
-    print(f"logic_nw = {logic['logic_nw']:.4f}")
-    print(f"average_nw = {analog_nw + logic['logic_nw']:.4f}")
+    logic_leakage_nw = leakage_w * on_s * SCAN_HZ * 1e9
+    logic_switching_nw = activity["switching_pj"] * supply_scale * 1e-12 * SCAN_HZ * 1e9
+    logic_rail_nw = rail_f * conditions["vdd"] ** 2 * SCAN_HZ * 1e9
+    average = (conversion_nw + found["sleep_nw"] + header_nw + recharge_nw + logic_rail_nw + logic_leakage_nw
+               + logic_switching_nw)
+
+    print(f"conversion_nw = {conversion_nw:.4f}")
+    print(f"header_off_nw = {header_nw:.4f}")
+    print(f"recharge_nw = {recharge_nw:.4f}")
+    print(f"logic_ticks = {activity['logic_ticks']:.0f}")
+    print(f"logic_powered_leakage_nw = {leakage_w * 1e9:.4f}")
+    print(f"logic_leakage_ratio = {ratio:.4f}")
+    print(f"logic_leakage_nw = {logic_leakage_nw:.4f}")
+    print(f"logic_switching_pj = {activity['switching_pj']:.4f}")
+    print(f"logic_switching_nw = {logic_switching_nw:.4f}")
+    print(f"logic_rail_pf = {rail_f * 1e12:.4f}")
+    print(f"logic_rail_nw = {logic_rail_nw:.4f}")
+    print(f"average_nw = {average:.4f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, logic_power.PowerError, logic_power.leakage.SynthesisError) as error:
+    except (BenchError, logic_power.PowerError, logic_power.leakage.SynthesisError, cell_leakage.LeakageError) as error:
         print(f"power: {error}", file=sys.stderr)
         sys.exit(1)

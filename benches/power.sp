@@ -12,6 +12,7 @@ Suctrak conversion energy and sleep current
 .csparam scan2={scan2}
 .csparam window_start={window_start} window_stop={window_stop}
 .csparam sleep_start={sleep_start} sleep_stop={stop - 1u}
+.csparam rail_start={scan2 - 0.5u} rail_stop={scan2 + 2.5u}
 
 * CONTROL
 Vscan scan_source 0 pwl(0 0 {scan1} 0 {scan1 + 1n} {vdd} {scan1 + scan_high} {vdd} {scan1 + scan_high + 1n} 0
@@ -27,27 +28,57 @@ Vquiet finger_cm 0 0
 
 .include fixture.sp
 
+* RAIL METERS
+* Copies of logic_power on supplies of their own. The converter's own rail never empties in a bench,
+* because the co-simulated logic draws nothing from it, while on the chip the logic's leakage empties
+* it between scans. So one copy brings an empty rail up at the second scan, for the recharge of each
+* scan, and the other holds its rail at 0 V, for the header's off current between scans.
+Vmeter_rail_supply meter_rail_vdd 0 {vdd}
+Vmeter_rail_scan mr_scan_source 0 pwl(0 0 {scan2} 0 {scan2 + 1n} {vdd} {scan2 + scan_high} {vdd}
++ {scan2 + scan_high + 1n} 0)
+Xmeter_rail_scan mr_scan mr_scan_source meter_rail_vdd 0 sg13g2_buf_1
+Xmeter_rail mr_scan 0 mr_power mr_ready mr_ready_b mr_vddl meter_rail_vdd 0 logic_power
+Cmeter_rail_ready mr_ready 0 20f
+Cmeter_rail_ready_b mr_ready_b 0 80f
+.ic v(mr_vddl)=0
+Vmeter_header_supply meter_header_vdd 0 {vdd}
+Xmeter_header 0 0 mh_power mh_ready mh_ready_b mh_vddl meter_header_vdd 0 logic_power
+Vmeter_header_rail mh_vddl 0 0
+
 .tran 10n {stop} 0 2n
 
 .control
-save i(vsupply) i(vreference) done v(vdd_source) v(vref_source)
+save i(vsupply) i(vreference) done v(vdd_source) v(vref_source) xdut.power
++ i(vmeter_rail_supply) i(vmeter_header_rail) mr_vddl
 run
 meas tran charge_vdd integ i(vsupply) from=$&window_start to=$&window_stop
 meas tran charge_vref integ i(vreference) from=$&window_start to=$&window_stop
 meas tran idle_vdd avg i(vsupply) from=$&sleep_start to=$&sleep_stop
 meas tran idle_vref avg i(vreference) from=$&sleep_start to=$&sleep_stop
 meas tran conversion2_done when v(done)=0.5 rise=1 from=$&scan2
+meas tran power2_on when v(xdut.power)=0.6 rise=1 from=$&window_start
+meas tran power2_off when v(xdut.power)=0.6 fall=1 from=$&scan2
+meas tran rail_charge integ i(vmeter_rail_supply) from=$&rail_start to=$&rail_stop
+meas tran rail_idle avg i(vmeter_rail_supply) from=$&sleep_start to=$&sleep_stop
+meas tran rail_start_v find v(mr_vddl) at=$&rail_start
+meas tran header_off avg i(vmeter_header_rail) from=$&sleep_start to=$&sleep_stop
 let conversion2_us = (conversion2_done - scan2) * 1e6
 let window = window_stop - window_start
 let vdd_volts = mean(v(vdd_source))
 let vref_volts = mean(v(vref_source))
 let sleep_vdd_na = -idle_vdd * 1e9
 let sleep_vref_na = -idle_vref * 1e9
+let on_us = (power2_off - power2_on) * 1e6
+let rail_window = rail_stop - rail_start
+let recharge_pj = -(rail_charge - rail_idle * rail_window) * vdd_volts * 1e12
+let rail_start_mv = rail_start_v * 1000
+let header_off_na = header_off * 1e9
 let conversion_energy_pj = -((charge_vdd - idle_vdd * window) * vdd_volts + (charge_vref - idle_vref * window) * vref_volts) * 1e12
 * Sleep is counted at 1.2 V for both rails, as the average-power figure is defined.
 let sleep_nw = (sleep_vdd_na + sleep_vref_na) * 1.2
 let analog_average_nw = conversion_energy_pj * 1e-12 * 38 * 1e9 + sleep_nw
 print conversion2_us conversion_energy_pj sleep_vdd_na sleep_vref_na sleep_nw analog_average_nw
+print on_us recharge_pj rail_start_mv header_off_na
 .endc
 
 .end

@@ -17,7 +17,8 @@ BENCHES = ROOT / "benches"
 KEPT_INCLUDES = [ROOT / "cells" / "suctrak.sp", ROOT / "benches" / "capacitance_meters.sp"]
 MODEL_SOURCES = [source for source in linearity.MODEL_SOURCES if not source.endswith("tb_linearity.sv")] + [
     "model/tb_staircase.sv"]
-LEAF_CELLS = ["pad_frontend", "cdac_coarse", "cdac_fine", "cdac_driver", "comparator", "delay_settle", "delay_short"]
+LEAF_CELLS = ["pad_frontend", "cdac_coarse", "cdac_fine", "cdac_driver", "comparator", "delay_settle", "delay_short",
+              "logic_power", "keep"]
 KIT_CELLS = "sg13g2_stdcell.spice"
 DECISION_MV = 2.0             # comparator input difference for its decision time, a few LSB at the pads
 RUN_STATISTICS = {"Transient timepoints": "time_points", "Rejected timepoints": "rejected_points",

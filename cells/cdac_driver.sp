@@ -8,6 +8,10 @@
 * bit. The gates run on vdd and the output inverter on vref, so a high gate input holds its PMOS off
 * with vdd - vref to spare.
 
+* Pull's own pull-up in each gate is long and weak, so that the plates fall over several
+* nanoseconds when pull falls at the end of a conversion and the floating pads stay above -300 mV
+* (design notes, Pad excursion). A bit that falls during tracking still drops its plate at full speed.
+
 * BIT INVERTER
 XMin bit bit_bar vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one NAND input and its wire
 XMip bit bit_bar vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
@@ -15,7 +19,7 @@ XMip bit bit_bar vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.15
 * SIDE 1
 XMs1na gate1 pull mid1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ stack of two, twice the inverter width
 XMs1nb mid1 bit vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMs1pa gate1 pull vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
+XMs1pa gate1 pull vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ coarse 3 plate falls 90 to 10 % in 13.5 ns at ff_hot when pull falls (pad_ends bench)
 XMs1pb gate1 bit vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
 XMo1p plate1 gate1 vref vref sg13_lv_pmos w={wp} l=0.13u ng=1 m=1 ad={wp*0.34u} as={wp*0.34u} pd={2*(wp+0.34u)} ps={2*(wp+0.34u)}
 XMo1n plate1 gate1 vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 m=1 ad={wn*0.34u} as={wn*0.34u} pd={2*(wn+0.34u)} ps={2*(wn+0.34u)}
@@ -23,7 +27,7 @@ XMo1n plate1 gate1 vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 m=1 ad={wn*0.34u} as
 * SIDE 2
 XMs2na gate2 pull mid2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMs2nb mid2 bit_bar vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMs2pa gate2 pull vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
+XMs2pa gate2 pull vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ same as XMs1pa
 XMs2pb gate2 bit_bar vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
 XMo2p plate2 gate2 vref vref sg13_lv_pmos w={wp} l=0.13u ng=1 m=1 ad={wp*0.34u} as={wp*0.34u} pd={2*(wp+0.34u)} ps={2*(wp+0.34u)}
 XMo2n plate2 gate2 vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 m=1 ad={wn*0.34u} as={wn*0.34u} pd={2*(wn+0.34u)} ps={2*(wn+0.34u)}

@@ -56,12 +56,12 @@ module gated_logic (
   );
 
   // OUTPUTS
-  // An unpowered cell drives nothing, so each output floats, and the bridges after it read the
-  // middle level, from the loss of state until the header turns on again. From then on ready holds
+  // An unpowered cell drives no level, so each output is unknown, which the bridges after it turn
+  // into the middle level, from the loss of state until the header turns on again. From then on ready holds
   // the logic in reset, so it drives its rest values, which the isolation passes unchanged when ready
-  // rises. A scan too short to raise ready loses nothing, but its outputs float again.
+  // rises. A scan too short to raise ready loses nothing, but its outputs are unknown again.
   assign {reset_n, pull_n, run_n, req_n, step_n, strobe_n, save_n, busy_n, coarse, fine, remaining, sign_up,
-          pending, outcome, wake_set} = off ? {OUTPUTS{1'bz}} : driven;
+          pending, outcome, wake_set} = off ? {OUTPUTS{1'bx}} : driven;
 
   always @(posedge power) off = 1'b0;
   always @(negedge power) if (ready !== 1'b1) off = 1'b1;

@@ -47,6 +47,28 @@ def cell_leakage(text):
     return leakage
 
 
+def cell_bodies(text):
+    """Each cell's name and the text of its Liberty group."""
+    starts = [(match.start(), match[1]) for match in re.finditer(r'(?m)^\s*cell\s*\(\s*"?(\w+)"?\s*\)', text)]
+    if not starts:
+        raise SynthesisError("the Liberty file holds no cells")
+    return [(name, text[start:stop]) for (start, name), (stop, _) in zip(starts, starts[1:] + [(len(text), None)])]
+
+
+def input_capacitance(text):
+    """The sum of every input pin's capacitance of each cell in a Liberty file, in farads."""
+    unit = re.search(r"capacitive_load_unit\s*\(\s*1\s*,\s*(\w+)\s*\)", text)
+    scale = {"ff": 1e-15, "pf": 1e-12}.get(unit[1].lower()) if unit else None
+    if scale is None:
+        raise SynthesisError("the Liberty file gives no capacitive_load_unit in ff or pf")
+    totals = {}
+    for name, body in cell_bodies(text):
+        pins = re.findall(r'pin\s*\(\s*"?\w+"?\s*\)\s*\{[^{}]*?direction\s*:\s*"?input"?\s*;[^{}]*?'
+                          r'\bcapacitance\s*:\s*([-+\d.eE]+)\s*;', body)
+        totals[name] = sum(float(value) for value in pins) * scale
+    return totals
+
+
 def liberty_path(corner):
     kit = os.environ.get("PDK_ROOT", "")
     path = Path(kit) / LIBERTY.format(CORNERS[corner])

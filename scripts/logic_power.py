@@ -13,10 +13,10 @@ import leakage  # noqa: E402
 
 TOP = "suctrak_logic"
 BENCH = ROOT / "benches" / "logic_activity.sv"
-MODEL = ROOT / "model" / "suctrak_model.sv"
+MODEL = [ROOT / "rtl" / "gated_logic.sv", ROOT / "model" / "suctrak_model.sv"]
 PARAMS = ROOT / "model" / "typical.params"
 CELL_MODELS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
-SCOPE = "logic_activity/model/u_logic"
+SCOPE = "logic_activity/model/u_gated/u_logic"
 CLOCK_PORT = "tick"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -56,14 +56,15 @@ def cell_models():
 
 
 def simulate_activity(netlist, folder):
-    """Run the gate netlist inside the model over one scan period; return the VCD and the bench's figures."""
+    """Run the gate netlist inside the model over the on-time of one scan; return the VCD and the bench's figures."""
     image, vcd = folder / "activity.vvp", folder / "activity.vcd"
     vcd.unlink(missing_ok=True)
-    sources = [*cell_models(), Path(netlist).resolve(), MODEL, BENCH]
-    run([tool("iverilog"), "-g2012", "-s", "logic_activity", "-o", image, *sources], folder, "activity_build.log")
+    sources = [*cell_models(), Path(netlist).resolve(), *MODEL, BENCH]
+    run([tool("iverilog"), "-g2012", "-DGATE_LEVEL", "-s", "logic_activity", "-o", image, *sources], folder,
+        "activity_build.log")
     text = run([tool("vvp"), "-n", image, f"+params={PARAMS}", f"+vcd={vcd}"], folder, "activity.log")
     figures = {name: float(value) for name, value in re.findall(rf"(?m)^(\w+) = ({NUMBER})\s*$", text)}
-    for name in ("period_ns", "ticks", "conversions", "overruns"):
+    for name in ("on_ns", "ticks", "conversions", "overruns"):
         if name not in figures:
             raise PowerError(f"the activity bench printed no {name}; see {folder / 'activity.log'}")
     if not vcd.is_file():
@@ -172,20 +173,46 @@ def logic_power(netlist, spef, vcd, folder):
             "logic_nw": (found["leakage"] + found["switching"]) * 1e9}
 
 
+def rail_capacitance(spef, counts, liberty_text):
+    """The routed logic's net capacitance in farads: the SPEF's wires and every cell's input pins."""
+    text = Path(spef).read_text()
+    unit = re.search(r"(?m)^\*C_UNIT\s+(\d+)\s+(\w+)", text)
+    scale = {"FF": 1e-15, "PF": 1e-12}.get(unit[2].upper()) if unit else None
+    if scale is None:
+        raise PowerError(f"{spef} gives no *C_UNIT in FF or PF")
+    nets = re.findall(rf"(?m)^\*D_NET\s+\S+\s+({NUMBER})", text)
+    if not nets:
+        raise PowerError(f"{spef} holds no nets")
+    pins = leakage.input_capacitance(liberty_text)
+    missing = sorted(cell for cell in counts if cell not in pins)
+    if missing:
+        raise PowerError(f"the Liberty gives no pins for {', '.join(missing)}")
+    return sum(float(value) for value in nets) * int(unit[1]) * scale + sum(
+        count * pins[cell] for cell, count in counts.items())
+
+
 def activity_power(netlist, spef, folder):
-    """Activity run and power session in one folder, with the bench's own tick count held to the VCD's."""
+    """Switching energy of one scan's on-time, from the activity run and the power session in one folder.
+
+    The VCD spans the time that the header is on, so OpenSTA's average power over it, times that
+    time, is the energy of one scan. Its leakage is the typical Liberty's at 25 C over the same time.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vcd, bench = simulate_activity(netlist, folder)
     figures = logic_power(netlist, spef, vcd, folder)
-    in_vcd = figures["tick_rises_per_s"] * bench["period_ns"] * 1e-9
-    if abs(in_vcd - bench["ticks"]) > 0.01:
-        raise PowerError(f"the VCD holds {in_vcd:.2f} tick rises, and the activity bench counted {bench['ticks']:.0f}")
-    return {"logic_ticks": bench["ticks"], **figures}
+    on_s = bench["on_ns"] * 1e-9
+    in_vcd = figures["tick_rises_per_s"] * on_s
+    if abs(in_vcd - bench["ticks"]) > 0.01 * max(bench["ticks"], 1):
+        raise PowerError(f"the VCD holds {in_vcd:.2f} tick rises over the on-time, and the activity bench counted "
+                         f"{bench['ticks']:.0f}")
+    return {"logic_ticks": bench["ticks"], "on_ns": bench["on_ns"],
+            "switching_pj": figures["logic_switching_nw"] * 1e-9 * on_s * 1e12,
+            "leakage_typical_nw": figures["logic_leakage_nw"]}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Power of the gate-level logic at typical, from its activity over one 38 Hz scan period.")
+    parser = argparse.ArgumentParser(description="Power of the gate-level logic at typical, from its activity over one scan's on-time.")
     parser.add_argument("--netlist", required=True, help="gate netlist of suctrak_logic")
     parser.add_argument("--spef", help="its parasitics (without them only pin loads switch)")
     parser.add_argument("--vcd", help="activity of the logic instance (default: run benches/logic_activity.sv)")

@@ -51,8 +51,10 @@ def test_agreement_fails_on_a_missing_code():
 VCD = """$timescale 1ns $end
 $scope module logic_activity $end
 $scope module model $end
+$scope module u_gated $end
 $scope module u_logic $end
 $var wire 1 ! tick $end
+$upscope $end
 $upscope $end
 $upscope $end
 $upscope $end
