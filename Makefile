@@ -76,7 +76,7 @@ hand: logic extracted
 # Each block's shortest bench at the crossings of benches/blocks.toml, outside CI. The benches run
 # side by side, each through its corners in turn, because a bench's run folder is emptied on every run.
 CROSSINGS := x_ss_cold x_ff_low x_ff_wcs x_ss_bcs
-CROSSING_BENCHES := comparator delay settling
+CROSSING_BENCHES := comparator delay settling keep logic_power
 
 crossings: logic
 	rm -rf build/crossings && mkdir -p build/crossings

@@ -45,6 +45,16 @@ Vmeter_header_supply meter_header_vdd 0 {vdd}
 Xmeter_header 0 0 mh_power mh_ready mh_ready_b mh_vddl meter_header_vdd 0 logic_power
 Vmeter_header_rail mh_vddl 0 0
 
+* SOLVER PACING
+* Each rail detector climbs slowly through its trip, which the solver must take in short steps, as
+* in the converter benches: under about 0.2 ns while a rail comes up (power high, ready still low).
+Bpace_rail pace_rail_drive 0 v = 20m * v(xdut.power) / {vdd} * max(0, 1 - 2 * v(xdut.ready) / {vdd}) * sin(2 * pi * time / 2n)
+Rpace_rail pace_rail_drive pace_rail 1k
+Cpace_rail pace_rail 0 1p
+Bpace_meter pace_meter_drive 0 v = 20m * v(mr_power) / {vdd} * max(0, 1 - 2 * v(mr_ready) / {vdd}) * sin(2 * pi * time / 2n)
+Rpace_meter pace_meter_drive pace_meter 1k
+Cpace_meter pace_meter 0 1p
+
 .tran 10n {stop} 0 2n
 
 .control

@@ -2,15 +2,17 @@
 
 * PLATE DRIVER
 * Defined inside, so that the block's own netlist carries it.
-.subckt plate_driver bit_bar pull plate1 plate2 vref vdd vss wp=0.3u wn=0.15u
+.subckt plate_driver bit_bar pull plate1 plate2 vref vdd vss wp=0.3u wn=0.15u rslow=126u
 
 * The code bit arrives inverted from its kit cell. Side 1 is pull AND bit and side 2 pull AND NOT
 * bit. The gates run on vdd and the output inverter on vref, so a high gate input holds its PMOS off
 * with vdd - vref to spare.
 
-* Pull's own pull-up in each gate is long and weak, so that the plates fall over several
-* nanoseconds when pull falls at the end of a conversion and the floating pads stay above -300 mV
-* (design notes, Pad excursion). A bit that falls during tracking still drops its plate at full speed.
+* Pull's own pull-up in each gate reaches the gate through a poly resistor, so that the plates fall
+* over several nanoseconds when pull falls at the end of a conversion and the floating pads stay
+* above -300 mV (design notes, Pad excursion). A bit that falls during tracking still drops its plate
+* at full speed. The pull-up is on between scans, so it is minimum: a long device there leaked
+* 34 pA through its gate, 0.7 nA over the twenty.
 
 * BIT INVERTER
 XMin bit bit_bar vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one NAND input and its wire
@@ -19,7 +21,8 @@ XMip bit bit_bar vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.15
 * SIDE 1
 XMs1na gate1 pull mid1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ stack of two, twice the inverter width
 XMs1nb mid1 bit vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMs1pa gate1 pull vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ coarse 3 plate falls 90 to 10 % in 13.5 ns at ff_hot when pull falls (pad_ends bench)
+XMs1pa slow1 pull vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, on between scans
+XRs1 gate1 slow1 vss rhigh w=0.5u l={rslow} $ sets the plate's fall when pull falls
 XMs1pb gate1 bit vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
 XMo1p plate1 gate1 vref vref sg13_lv_pmos w={wp} l=0.13u ng=1 m=1 ad={wp*0.34u} as={wp*0.34u} pd={2*(wp+0.34u)} ps={2*(wp+0.34u)}
 XMo1n plate1 gate1 vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 m=1 ad={wn*0.34u} as={wn*0.34u} pd={2*(wn+0.34u)} ps={2*(wn+0.34u)}
@@ -27,7 +30,8 @@ XMo1n plate1 gate1 vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 m=1 ad={wn*0.34u} as
 * SIDE 2
 XMs2na gate2 pull mid2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMs2nb mid2 bit_bar vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMs2pa gate2 pull vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ same as XMs1pa
+XMs2pa slow2 pull vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ same as XMs1pa
+XRs2 gate2 slow2 vss rhigh w=0.5u l={rslow} $ same as XRs1
 XMs2pb gate2 bit_bar vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
 XMo2p plate2 gate2 vref vref sg13_lv_pmos w={wp} l=0.13u ng=1 m=1 ad={wp*0.34u} as={wp*0.34u} pd={2*(wp+0.34u)} ps={2*(wp+0.34u)}
 XMo2n plate2 gate2 vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 m=1 ad={wn*0.34u} as={wn*0.34u} pd={2*(wn+0.34u)} ps={2*(wn+0.34u)}
@@ -38,6 +42,8 @@ XCWg1 gate1 vss cparasitic c=1.5f
 XCWm1 mid1 vss cparasitic c=0.5f
 XCWg2 gate2 vss cparasitic c=1.5f
 XCWm2 mid2 vss cparasitic c=0.5f
+XCWs1 slow1 vss cparasitic c=0.5f
+XCWs2 slow2 vss cparasitic c=0.5f
 
 .ends plate_driver
 

@@ -93,6 +93,99 @@ The end of a conversion could pulse the pad reset switches
    (``make leakage``: 33.21 nW and 188 cells, against 33.34 nW and 189 before). The logic bench
    passed all 2014 checks with it. The flow's own synthesis gave 261 cells against 251 with the
    old codes, and 37.48 against 37.17 nW of routed leakage (power bench, tt).
+Power domains
+-------------
+
+The logic's registers were never reset in co-simulation
+   Cause: ready is the logic's only asynchronous reset, and it is already low when the first
+   scan powers the rail up, so the edge-triggered reset of the RTL saw no falling edge and every
+   register stayed unknown. On silicon a powered flip-flop's reset acts on its level.
+   Fix: gated_logic hands the logic ready as unknown while the rail is off, so its fall to low at
+   each power-up is an edge, as the rail coming up under a held reset is.
+
+The model's power went unknown at every power-down
+   Cause: the first cut of gated_logic floated its outputs as soon as power fell, while ready was
+   still high for up to 2 ns, so busy read unknown through its isolation and so did power.
+   Fix: the logic loses its state and floats its outputs when ready falls after the header has
+   turned off; a rail holds its state for far longer than the 2 ns. From the next power-up the
+   logic, held in reset, drives its rest values, so the isolation passes the same levels when
+   ready rises and no pin glitches.
+
+Three logic inputs read high impedance in co-simulation
+   Cause: ngspice's Icarus bridge passes a port as one 32-bit word, and the input vector had 35
+   bits, so power, rst_n and ready never reached the logic and its outputs stayed unknown. Every
+   isolation gate then sat at the middle level, and the track bench at tt had run 1.7 us in 11
+   minutes with crowbar current through every gate.
+   Fix: the inputs come in two vectors, 15 control bits and 20 kept bits.
+
+A floating logic output read low in the bridge
+   Cause: the bridge turns an Icarus z into a low level, not into the dac bridge's middle level,
+   which it gives only for x (a three-line deck with d_cosim and dac_bridge).
+   Fix: gated_logic drives x on every output while the rail is off.
+
+The rail detector stopped the track bench at the first power-up
+   Symptom: ``signoff sim signoff/suctrak.toml track --corner tt`` stopped at 1.053 us with
+   "Timestep too small ... cause unrecorded", 53 ns after the first scan edge. A copy of the run
+   folder with every node saved showed logic_power's rail_up climbing through 0.27 to 0.41 V at
+   about 25 mV/ns in steps of 5 ns, into the gate that makes ready.
+   Fix: a fourth pacing node holds the step under about 0.2 ns while power is high and ready
+   still low, in the converter benches and in the power deck, which stopped the same way at its
+   second scan. The trip is paced, not removed (signoff/pending, delay_short_trigger).
+
+The rail detector drew microamperes for the whole scan
+   Cause: the first cut's detector is a ratioed pair, its load (W 0.15, L 4) gated by vddl, so
+   once the rail was up it drew 4.5 to 6.4 uA for as long as scan held the header on: about
+   120 pJ a 20 us scan, six times the conversion's own energy.
+   Fix: an NMOS that ready_b gates cuts the load once ready is up, and the detector's PMOS holds
+   rail_up alone. The block's own current while on fell to 8 nA beside the logic's stand-in
+   leakage (logic_power bench at tt, on_na).
+
+The header and the rail capacitor could not meet their three budgets together
+   Case: 35 pF and a 64 um header (0.33 nA off) drooped 61, 59 and 63 mV under 2.5 pC ticks
+   10 ns apart at tt, ss_cold and ff_hot, over the 60 mV that the flow's derate allows. The MIM
+   is 10 % smaller at ff_hot and the bench's 10 ohm supply adds to the header's resistance.
+   Fix: 30 pF and a 120 um header at L 0.5 (63 ohm), which droop 53.3, 50.1 and 56.2 mV and
+   recharge for 1.75 nW at 38 Hz, with the header leaking 0.52 nA at tt, over its 0.4 nW.
+   The routed logic's activity gives 37.3 pJ over 12 ticks a scan (3.1 pJ, 2.6 pC a tick at
+   1.2 V), 4 % over the 2.5 pC designed for (power bench, logic_switching_pj).
+
+Other slips met while building logic_power and keep
+   - A size written ``w={wdp}u`` became 0.5 m: numparam expands the braces to ``5.0e-01 u``. The
+     cells use literal sizes only.
+   - The detector's load NMOS first had its gate on vdd, so it stayed on in sleep (0.2 nA of
+     gate leakage); it is gated by vddl, with a minimum NMOS on power_b holding rail_up low.
+   - ready rose with vddl at 88 % at tt, because the detector tripped while the header was
+     still on its plateau; the detector's ratio was set from a DC sweep so that it trips only
+     with the header's gate at 0.26, 0.17 and 0.41 V, below the plateaus of 0.51, 0.41 and
+     0.65 V (tt, ss_cold, ff_hot). vddl is at least 99.76 % of vdd when ready rises.
+   - keep's write and wake inverters had the same device name, which ngspice refuses.
+   - ngspice's ``meas ... when ... td=`` returned a crossing before its td, and ``$&`` keeps six
+     digits, so a check 50 ns into a save after 26 ms landed after save had fallen: a planted
+     write that ignored rst_n read 0 reset errors. The keep bench keeps its times as vectors.
+   - keep's outputs feed the gated cells that restore them, whose gate leakage is drawn from keep
+     between scans too: 0.285 nW of the 0.603 nW that keep's supply gave at tt in the keep bench.
+     The top netlist carries one kit inverter on vddl for each kept value, so the power bench
+     counts it.
+
+The logic's leakage at its own temperature came out noisy
+   Cause: the first cut of scripts/cell_leakage.py averaged each cell's supply current over
+   40 ns of a transient, and the capacitor currents of the default trapezoidal integration rang
+   by microamperes from point to point (a buffer read 1.37 uA against 180 pA at its operating
+   point). An operating point alone leaves a flip-flop with its clock high at its balance,
+   drawing 36 uA.
+   Fix: each cell starts from its reset, takes its input vector after 10 ns, and is read at the
+   last point of a 2 us transient under Gear integration. As in the Liberty, a cell's power holds
+   the gate leakage of its high inputs; with it, nand2_1 reads 79.8 pW at 25 C against the
+   Liberty's 81.2 pW, and a tiehi 58.0 against 58.1 pW.
+
+The isolation leaks more than planned
+   The sleep bench at tt (``signoff sim signoff/suctrak.toml sleep --corner tt`` on the tree of
+   commit 65f7baf) gave 1.40 nA for the 18 isolation gates against the 0.7 nW planned, about
+   80 pA a kit NOR2 resting low and as much for a NAND2 resting high, whose PMOS gate leakage
+   takes the place of the NOR's off PMOS. Gating the code with NANDs on ready, which may rest
+   high, left the gates' own current nearly unchanged but took 0.2 nA of gate leakage off
+   ready_b's driver in logic_power.
+
 
 Transient runs
 --------------
@@ -414,6 +507,35 @@ The pads swung to -315 mV at ff_hot when pull fell
    Fix: the Cz driver NMOS is 2 um, so Cz falls over about 1.5 ns at ff_hot. The first two scans
    of the track bench then gave -173 mV at tt and -219 mV at ff_hot. The figure of every corner is
    pad_min_mv of the track bench in ``signoff run``.
+
+The pads swung to -356 mV at tt and -405 mV at ff_hot at the ends of the code range
+   Symptom: the pad_ends bench (code 543 with 14.6 pF on pad 1, then code 0 with 14.6 pF on
+   pad 2, ``signoff sim signoff/suctrak.toml pad_ends`` on the tree of commit 57fec56) read
+   -356.2, -269.6 and -404.8 mV at tt, ss_cold and ff_hot, past the -300 mV of the note above.
+   Cause: with every plate of one side driven, pull dropped about 6 pF of CDAC plates in under
+   1 ns (coarse bit 3 in 0.67 ns at ff_hot), so the pad's chip side fell before the sensor's
+   charge could return through its 1 kohm. Cz's own fall was not the cause: a resistor of 1 to
+   10 kohm in series with the Cz driver's NMOS (a fall of 23 to 114 ns) still left -350 to
+   -314 mV at ff_hot, in copies of the deck run by hand.
+   First fix: in each plate driver's two gates, the PMOS pull-up that pull drives became
+   0.15/4 um instead of 0.45/0.13 um. It acts only when pull falls, so each driven plate then fell
+   over several nanoseconds, while a bit that falls during tracking still uses the unchanged
+   pull-up of its code input. Lengths of 3, 4 and 5 um gave -195, -155 and -136 mV at ff_hot; a
+   length for each bit chosen so that every plate falls at the same time gave -178 mV, worse than
+   the spread falls of one length. The settling residues were unchanged (Settling and decision
+   budget), and the track bench at ss_cold kept 0 mistracks and a coarse step of 5.27 us.
+   But that device is on between scans, and its 0.6 um2 of gate leaked: the sleep bench at tt
+   gave 1.47 nA for cdac_driver against 0.79 nA with the old driver.
+   Fix: the pull-up is minimum again and reaches its gate through 126 um of rhigh (w 0.5 um,
+   about 0.4 Mohm), which slows the gate as the long device did and leaks nothing. cdac_driver
+   then draws 0.69 nA in sleep, and pad_excursion reads -120.0, -62.2 and -209.4 mV at tt,
+   ss_cold and ff_hot, with coarse bit 3 falling 90 to 10 % in 15.7, 25.7 and 10.1 ns
+   (``signoff sim signoff/suctrak.toml pad_ends`` on the working tree after commit 65f7baf).
+   Left: with the first fix, at code 256, where pad 2 carries every plate but coarse bit 3, pad 2
+   reached -141.9, -103.0 and -174.6 mV in copies of the deck run by hand, lower than at the code
+   ends but inside the rule; it was not run with the resistor. The bench runs the code ends only.
+   Each pull fall also draws about 1.7 pJ more through the output stages while the plates fall
+   (a hand copy of the deck at tt, first fix).
 
 
 Drawn fine CDAC

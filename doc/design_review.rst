@@ -273,10 +273,11 @@ Review of the plan for the model, logic and flow
      - rst_n falling in a conversion closed the reset switches as pull fell, the case of R5, and
        an ack pulse between scans, with no tick, would be lost.
      - minor
-     - Reset lands in DRAIN, so the switches close after pull has fallen and the settling delay
-       has run. ack clears wake through the register's asynchronous reset.
-     - logic bench: a reset in a conversion, ack between scans and during a conversion; the
-       reset test in Icarus
+     - Reset leads through DRAIN, so the switches close after pull has fallen and the settling
+       delay has run. ack clears wake in keep at once, with no tick; the logic takes rst_n and ack
+       at a tick, each in one register.
+     - logic bench: a reset in a conversion, ack between scans and during a conversion, rst_n and
+       ack while the logic is off; the reset test in Icarus
    * - R24
      - The flow bench and the power bench would each run the flow in one fixed folder, side by
        side.

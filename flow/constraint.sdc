@@ -22,10 +22,11 @@ set budget_ns [expr {0.95 * $short_edge_ns}]
 set settle_fall_ns [expr {0.95 * [dict get {slow 0.2003 fast 0.0921} $::budget_corner]}]
 
 # DROOP
-# The gated rail sags under each tick's charge by up to 60 mV (logic_power bench), which makes a path
-# of the kit's cells 14.0 % slower at the slow Liberty and 8.6 % slower at the fast one
-# (sizing/droop.py), so the late derate carries it on top of the 5 %.
-set droop_ratio [dict get {slow 1.140 fast 1.086} $::budget_corner]
+# The gated rail sags under each tick's charge: 53 to 56 mV at tt, ss_cold and ff_hot and 60 mV at
+# the fast crossing at 1.08 V for 2.5 pC a tick (logic_power bench), and the routed logic draws
+# about 2.6 pC. The late derate carries a 90 mV droop on top of the 5 %, which makes a path of the
+# kit's cells 22.6 % slower at the slow Liberty and 13.6 % slower at the fast one (sizing/droop.py).
+set droop_ratio [dict get {slow 1.226 fast 1.136} $::budget_corner]
 
 create_clock -name tick -period $budget_ns [get_ports tick]
 

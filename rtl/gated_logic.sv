@@ -35,9 +35,7 @@ module gated_logic (
   output logic       wake_set
 );
 
-  localparam int OUTPUTS = 29;
-
-  logic [OUTPUTS-1:0] driven;
+  logic [28:0]        driven;
   logic               off = 1'b1;
   logic               rail_ready;
 
@@ -56,12 +54,16 @@ module gated_logic (
   );
 
   // OUTPUTS
-  // An unpowered cell drives no level, so each output is unknown, which the bridges after it turn
-  // into the middle level, from the loss of state until the header turns on again. From then on ready holds
-  // the logic in reset, so it drives its rest values, which the isolation passes unchanged when ready
-  // rises. A scan too short to raise ready loses nothing, but its outputs are unknown again.
-  assign {reset_n, pull_n, run_n, req_n, step_n, strobe_n, save_n, busy_n, coarse, fine, remaining, sign_up,
-          pending, outcome, wake_set} = off ? {OUTPUTS{1'bx}} : driven;
+  // An unpowered cell drives no level. The outputs that reach an always-on gate directly are
+  // unknown, which the bridges after them turn into the middle level, from the loss of state until
+  // the header turns on again, so that a missing isolation draws current. The new values for keep
+  // leave through the logic's own output cells on the rail, and their inputs, nets of a dead rail,
+  // go low as the rail's charge leaves them. From the next power-up ready holds the logic in reset,
+  // so it drives its rest values, which the isolation passes unchanged when ready rises. A scan too
+  // short to raise ready loses nothing, but its outputs are unknown again.
+  assign {reset_n, pull_n, run_n, req_n, step_n, strobe_n, save_n, busy_n, coarse, fine} =
+    off ? {18{1'bx}} : driven[28:11];
+  assign {remaining, sign_up, pending, outcome, wake_set} = off ? 11'b0 : driven[10:0];
 
   always @(posedge power) off = 1'b0;
   always @(negedge power) if (ready !== 1'b1) off = 1'b1;
