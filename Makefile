@@ -109,10 +109,14 @@ deps:
 unit: logic deps
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration in signoff/, each ending in its own verdict line
+# Every configuration in signoff/, each ending in its own verdict line. signoff starts its runs in
+# the order of its rows, which puts the longest converter runs last, so it runs three times as many
+# side by side as there are cores, and the long runs start with the rest.
+SIGNOFF_JOBS ?= $(shell echo $$(( 3 * $$(nproc) )))
+
 signoff: logic extracted
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  echo "signoff run $$config"; signoff run $$config || exit 1; done
+	  echo "signoff run -j $(SIGNOFF_JOBS) $$config"; signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 
 # The project's own open items, which signoff does not print (its rows with keys of no colon), and
 # the rows that stay unmet, each with its reason

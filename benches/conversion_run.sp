@@ -4,24 +4,25 @@
 * SOLVER PACING
 * The charge on each pacing capacitor swings fast enough to bound the solver's step: under 2 ns
 * while run is high, under about 0.2 ns while delay_short is in flight (step and tick differ) and
-* while the gated rail comes up (power high, ready still low), and under about 0.04 ns while the
-* comparator decides (its clock high and its outputs still equal). logic_power's rail detector
-* climbs at about 25 mV/ns, and the track bench at tt stopped on it in steps of 5 ns. Its pacing
-* stops exactly once ready passes half the supply: a factor that only tends to zero left a sine of
-* microvolts, at the solver's voltage tolerance, which held the step short for as long as the rail
-* stayed on and made the track bench at ss_cold four times as slow. A
-* detector trip or a latch decision taken in steps near its own time constant is a failure that
-* ngspice 45 cannot retry from: delay_short's trip in steps of 0.5 to 4 ns, the latch regenerating
-* from a 0.4 mV difference at ss_cold in steps of 0.2 ns, and the latch's tail nodes collapsing at tt
-* in steps of 0.1 ns. Between scans the steps grow to the 10 ns ceiling. The pacing nodes are linear
-* and connect to nothing else (design notes, Transient runs).
+* while logic_power's rail detector climbs through its trip (rail_up between about 5 % and 95 % of
+* the supply, ready still low), and under about 0.04 ns while the comparator decides (its clock
+* high and its outputs still equal). The detector climbs at about 25 mV/ns, and the track bench at
+* tt stopped on it in steps of 5 ns. The rail's pacing is exactly zero outside the trip: a factor
+* that only tended to zero left a sine of microvolts, at the solver's voltage tolerance, which held
+* the step short for as long as the rail stayed on. A detector trip or a latch decision taken in
+* steps near its own time constant is a failure that ngspice 45 cannot retry from: delay_short's
+* trip in steps of 0.5 to 4 ns, the latch regenerating from a 0.4 mV difference at ss_cold in steps
+* of 0.2 ns, and the latch's tail nodes collapsing at tt in steps of 0.1 ns. Between scans the
+* steps grow to the 10 ns ceiling. The pacing nodes are linear and connect to nothing else (design
+* notes, Transient runs).
 Bpace pace_drive 0 v = 1m * v(xdut.run) * sin(2 * pi * time / 10n)
 Rpace pace_drive pace 1k
 Cpace pace 0 1p
 Bpace_short pace_short_drive 0 v = 20m * abs(v(xdut.step) - v(xdut.tick)) / {vdd} * sin(2 * pi * time / 2n)
 Rpace_short pace_short_drive pace_short 1k
 Cpace_short pace_short 0 1p
-Bpace_rail pace_rail_drive 0 v = 20m * v(xdut.power) / {vdd} * max(0, 1 - 2 * v(xdut.ready) / {vdd}) * sin(2 * pi * time / 2n)
+Bpace_rail pace_rail_drive 0 v = 25m * max(0, 4 * v(xdut.xpower.rail_up) / {vdd} * (1 - v(xdut.xpower.rail_up) / {vdd}) - 0.2)
++ * max(0, 1 - 2 * v(xdut.ready) / {vdd}) * sin(2 * pi * time / 2n)
 Rpace_rail pace_rail_drive pace_rail 1k
 Cpace_rail pace_rail 0 1p
 Bpace_latch pace_latch_drive 0 v = 40m * v(xdut.clk) / {vdd} * (1 - abs(v(xdut.outp) - v(xdut.outn)) / {vdd}) * sin(2 * pi * time / 0.25n)

@@ -17,7 +17,7 @@ module logic_reset;
   logic [5:0] kept_fine = 6'd21, kept_remaining = 6'd5;
   logic       kept_sign = 1'b1, kept_pending = 1'b0;
   logic [1:0] kept_outcome = 2'b10;
-  logic       reset_n, pull_n, run_n, req_n, step_n, strobe_n, save_n, busy_n, sign_up, pending, wake_set;
+  logic       reset_n, pull_n, run_n, req_n, step_n, strobe_n, save_n, busy, sign_up, pending, wake_set;
   logic [3:0] coarse;
   logic [5:0] fine, remaining;
   logic [1:0] outcome;
@@ -36,7 +36,7 @@ module logic_reset;
 
   task automatic check(input string when);
     logic [28:0] outputs;
-    outputs = {reset_n, pull_n, run_n, req_n, step_n, strobe_n, save_n, busy_n, coarse, fine, remaining, sign_up,
+    outputs = {reset_n, pull_n, run_n, req_n, step_n, strobe_n, save_n, busy, coarse, fine, remaining, sign_up,
                pending, outcome, wake_set};
     checks++;
     for (int i = 0; i < 29; i++) begin

@@ -47,11 +47,14 @@ Vmeter_header_rail mh_vddl 0 0
 
 * SOLVER PACING
 * Each rail detector climbs slowly through its trip, which the solver must take in short steps, as
-* in the converter benches: under about 0.2 ns while a rail comes up (power high, ready still low).
-Bpace_rail pace_rail_drive 0 v = 20m * v(xdut.power) / {vdd} * max(0, 1 - 2 * v(xdut.ready) / {vdd}) * sin(2 * pi * time / 2n)
+* in the converter benches: under about 0.2 ns while rail_up is between about 5 % and 95 % of vdd
+* and ready still low.
+Bpace_rail pace_rail_drive 0 v = 25m * max(0, 4 * v(xdut.xpower.rail_up) / {vdd} * (1 - v(xdut.xpower.rail_up) / {vdd}) - 0.2)
++ * max(0, 1 - 2 * v(xdut.ready) / {vdd}) * sin(2 * pi * time / 2n)
 Rpace_rail pace_rail_drive pace_rail 1k
 Cpace_rail pace_rail 0 1p
-Bpace_meter pace_meter_drive 0 v = 20m * v(mr_power) / {vdd} * max(0, 1 - 2 * v(mr_ready) / {vdd}) * sin(2 * pi * time / 2n)
+Bpace_meter pace_meter_drive 0 v = 25m * max(0, 4 * v(xmeter_rail.rail_up) / {vdd} * (1 - v(xmeter_rail.rail_up) / {vdd}) - 0.2)
++ * max(0, 1 - 2 * v(mr_ready) / {vdd}) * sin(2 * pi * time / 2n)
 Rpace_meter pace_meter_drive pace_meter 1k
 Cpace_meter pace_meter 0 1p
 

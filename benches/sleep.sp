@@ -47,7 +47,7 @@ xireq req 0 ready_b isolation_vdd 0 sg13g2_nor2_1
 xistep step 0 ready_b isolation_vdd 0 sg13g2_nor2_1
 xistrobe clk 0 ready_b isolation_vdd 0 sg13g2_nor2_2
 xisave save 0 ready_b isolation_vdd 0 sg13g2_nor2_1
-xibusy busy 0 ready_b isolation_vdd 0 sg13g2_nor2_1
+xibusy busy 0 ready isolation_vdd 0 sg13g2_and2_1
 xic3 code_n_9 0 ready isolation_vdd 0 sg13g2_nand2_1
 xic2 code_n_8 0 ready isolation_vdd 0 sg13g2_nand2_1
 xic1 code_n_7 0 ready isolation_vdd 0 sg13g2_nand2_1

@@ -58,15 +58,17 @@ aadc [power rst_n_buffered ready_buffered scan_buffered outp_buffered outn_buffe
 alogic [d_power d_rst_n d_ready d_scan d_outp d_outn d_tick d_sampled d_ack d_t5 d_t4 d_t3 d_t2 d_t1 d_t0
 + d_kc3 d_kc2 d_kc1 d_kc0 d_kf5 d_kf4 d_kf3 d_kf2 d_kf1 d_kf0 d_ks5 d_ks4 d_ks3 d_ks2 d_ks1 d_ks0
 + d_ksign d_kpending d_ko1 d_ko0]
-+ [d_reset_n d_pull_n d_run_n d_req_n d_step_n d_strobe_n d_save_n d_busy_n d_c3 d_c2 d_c1 d_c0
++ [d_reset_n d_pull_n d_run_n d_req_n d_step_n d_strobe_n d_save_n d_busy d_c3 d_c2 d_c1 d_c0
 + d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_s5 d_s4 d_s3 d_s2 d_s1 d_s0 d_sign d_pending d_o1 d_o0 d_wake_set] logic
 
 * LOGIC OUTPUTS
 * The bridges stand for the gated cells' outputs, which float at the middle level while the rail is
-* off. The control bits leave the logic active low.
-adac [d_reset_n d_pull_n d_run_n d_req_n d_step_n d_strobe_n d_save_n d_busy_n d_c3 d_c2 d_c1 d_c0
+* off. The control bits leave the logic active low, but busy leaves it active high: the bridges
+* start low, so the operating point finds the rail off, where an active-low busy let it find power,
+* ready and busy holding each other on, with the logic not yet reset.
+adac [d_reset_n d_pull_n d_run_n d_req_n d_step_n d_strobe_n d_save_n d_busy d_c3 d_c2 d_c1 d_c0
 + d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_s5 d_s4 d_s3 d_s2 d_s1 d_s0 d_sign d_pending d_o1 d_o0 d_wake_set]
-+ [reset_n_gated pull_n_gated run_n_gated req_n_gated step_n_gated strobe_n_gated save_n_gated busy_n_gated
++ [reset_n_gated pull_n_gated run_n_gated req_n_gated step_n_gated strobe_n_gated save_n_gated busy_gated
 + c3_gated c2_gated c1_gated c0_gated f5_gated f4_gated f3_gated f2_gated f1_gated f0_gated
 + s5_gated s4_gated s3_gated s2_gated s1_gated s0_gated sign_gated pending_gated o1_gated o0_gated wake_set_gated]
 + from_logic
@@ -85,7 +87,7 @@ xireq req req_n_gated ready_b vdd vss sg13g2_nor2_1
 xistep step step_n_gated ready_b vdd vss sg13g2_nor2_1
 xistrobe clk strobe_n_gated ready_b vdd vss sg13g2_nor2_2
 xisave save save_n_gated ready_b vdd vss sg13g2_nor2_1
-xibusy busy busy_n_gated ready_b vdd vss sg13g2_nor2_1
+xibusy busy busy_gated ready vdd vss sg13g2_and2_1
 xic3 code_n_9 c3_gated ready vdd vss sg13g2_nand2_1
 xic2 code_n_8 c2_gated ready vdd vss sg13g2_nand2_1
 xic1 code_n_7 c1_gated ready vdd vss sg13g2_nand2_1

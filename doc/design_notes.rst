@@ -488,6 +488,43 @@ CI ran for 92 minutes, and the staircase would have added more
    the specification's aim of 30. Its longest bench was the staircase at ss_cold, 1409 CPU-seconds
    of ngspice over 174 comparisons.
 
+CI took two hours once the power domains were in
+   Symptom: in the clean-clone CI of commit 6b06e55 the spec checks alone took 6472 s (108
+   minutes) on 8 cores, against 2134 s for commit 33c5994. The staircase at ss_cold ran 84
+   minutes, and it started 24 minutes in, because signoff starts runs in the order of the rows;
+   the track bench at ss_cold took 68 minutes beside seven other runs and 28 minutes beside
+   three.
+   Cause: keep (203 transistors), the isolation gates and the input buffers on vddl, and
+   logic_power took the converter from about 359 to 656 transistors, and a time point costs about
+   as much more. In a 20 us cut of the track bench at tt, device evaluation took 122.6 s of 140.4
+   s. In a 30 us cut, 38 % of the accepted points fell while delay_short was in flight, 30 %
+   between scans at the 10 ns ceiling, 16 % while run was high otherwise, 9 % while the comparator
+   decided and 4 % while the rail detector tripped.
+   Attempts, each a cut of the track bench's run folder at tt or ss_cold with ngspice alone:
+
+   - KLU in place of the default sparse solver: a 5 us cut at ss_cold fell from 139 to 59 s, but
+     with ngspice's default two threads, where the sparse factorisation took 74 s. With one
+     thread, as signoff runs it, the 20 us cut at tt took 137.7 s against 143.5 s with the same
+     time points, and KLU needed a shunt of 1e-15 S on every node to find an operating point. Not
+     kept.
+   - a 50 ns and a 100 ns step ceiling in place of 10 ns: 9543 and 9431 accepted points against
+     11,564 in a 30 us cut at tt, but only 4 % and 5 % less time (198 and 196 s against 206
+     s), since a step between scans takes one or two iterations. Not kept, as the gain does not
+     justify a change that no bench had run through at every corner.
+   - the rail's pacing only while the detector trips (rail_up between about 5 % and 95 % of the
+     supply, ready low) in place of the whole time from power to ready: 423 points in two scans.
+     Kept; with it the track bench ran through at tt, ss_cold and ff_hot (0 mistracks, coarse
+     step 3.65, 5.23 and 3.32 us) and the staircase at ss_cold (model_error_lsb 1,
+     balance_error_lsb 0.72, 2388 CPU-seconds against 1409 before the power domains), each with
+     KLU as above.
+   - ``make test`` runs signoff with three times as many runs side by side as there are cores, so
+     that the staircase starts with the first runs and not after the mismatch samples.
+
+   Result: the CI run in the README. The 60 minutes aimed at need about half of today's cost a
+   comparison: a delay_short detector that snaps, so that its flight needs no pacing (38 % of the
+   points), is the largest single step, and it is listed as open (signoff/pending,
+   delay_short_trigger).
+
 Pad excursion
 -------------
 

@@ -297,3 +297,100 @@ Review of the plan for the model, logic and flow
        The wiring goes with the pad parasitic. The step bench prints the coarse-to-fine ratio.
      - the conversion report's unit tests (a case far from mid-scale); the step bench's
        coarse_to_fine; the model uses the same split
+
+Review of the complete specification and of the power domains
+---------------------------------------------------------------
+
+The landed design was read whole with a clean-clone CI run of commit 46e1821, the plan for the
+power-gated logic and the scan timer was reviewed before any of it was built, and conversions at
+the ends of the code range were run on the landed design at tt, ss_cold and ff_hot. The rows
+below name the CI run of commit 6b06e55, the first with the power domains.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - The power row added the logic's leakage from the typical Liberty at 25 C to the analog
+       part at 27 C; at 27 C the logic leaked about 7 % more and the row read about 46.5 nW
+       against 45 nW.
+     - serious
+     - The logic is power-gated, and its leakage counts only while the header is on. Each cell
+       type of the routed netlist is simulated over every input vector at the Liberty's 1.2 V and
+       25 C and at the run's corner, and the Liberty's figure is scaled by the ratio
+       (scripts/cell_leakage.py).
+     - power bench at tt (logic_leakage_ratio, logic_leakage_nw); a unit test that the kit's
+       nand2_1 and tiehi simulated at 25 C match their Liberty figures
+   * - R27
+     - scan reached several registers at a tick, so an edge inside the spread of their paths
+       could leave the state, the outcome, the sign count and the counter's bits in
+       disagreement.
+     - serious
+     - scan, rst_n and ack each enter one register, and the state moves on that copy; elsewhere
+       they only ask for a tick.
+     - logic bench: scan falling at 41 phases around a decision tick, each followed by a normal
+       conversion; flow bench: the routed netlist's fanout of each port holds exactly one register
+   * - R28
+     - A touch whose conversion ended while ack was high was cleared with it, and the next
+       conversion with no net step reloaded the sum, so the touch never woke the controller.
+     - minor
+     - The touch is held as pending, kept between scans, and wakes at the first conversion that
+       ends with ack low.
+     - logic bench: a touch of 20 against a threshold of 16 ending under ack, with wake after the
+       next conversion and not again after it
+   * - R29
+     - The slow handshake budget paired the slow Liberty with delay_short's longest edge; on one
+       die the same process at 85 C and resistor bcs gives 8.09 ns, not 12.62 ns.
+     - minor
+     - Each Liberty corner takes the shortest edge of its process and supply over -40 C to 85 C
+       and the resistor corners: 8.085 ns at ss and 1.08 V, 4.317 ns at ff and 1.32 V.
+     - the delay bench at eight corners (benches/blocks.toml, shortest handshake); flow bench
+       (flow_setup)
+   * - R30
+     - The crossings table was older than the landed delay_short.
+     - minor
+     - The crossings were run again on the landed cells, keep and logic_power included.
+     - ``make crossings`` on commit 6b06e55, named in doc/crossings.rst
+   * - R31
+     - A header small enough for its off-current budget and a 3 pF rail could not carry a tick's
+       charge: 3 pF drooped 0.7 V a tick.
+     - serious
+     - The rail capacitor and the header are sized together against a 60 mV droop at 2.5 pC a
+       tick: 30 pF and 120 um at L 0.5. The flow's late derate carries a 90 mV droop.
+     - logic_power bench at every corner and at the crossings (droop_mv); flow bench
+   * - R32
+     - The co-simulated logic draws no current, so its rail never fell in a bench, and neither
+       the restore nor the isolation was exercised.
+     - serious
+     - gated_logic takes every register's value away when ready falls after the header turns
+       off, and floats every output that reaches an always-on gate at the middle level until the
+       header is on again.
+     - every converter bench; the planted fault open_pull_isolation (power row)
+   * - R33
+     - A 26 ms timer period on the whole circuit would cost hours a corner.
+     - serious
+     - The period, its spread and the start-up come from a bench of the timer alone.
+     - the scan timer is not built (signoff/pending, scan_timer)
+   * - R34
+     - The analog sleep budget of 4 nW was below the 4.43 nW measured before gating.
+     - minor
+     - Budget 5 nW, and the input buffers of the gated logic move to vddl.
+     - power bench (sleep_nw) and the sleep bench by block
+   * - R35
+     - At a saturated code with the larger pad on the driven side, a pad fell to about -377 mV
+       at tt and -428 mV at ff_hot when pull fell.
+     - serious
+     - The plates' final fall is slowed in the plate drivers: pull's pull-up reaches each gate
+       through a poly resistor.
+     - pad_ends bench at every corner (project row pad_excursion, -300 mV)
+   * - R36
+     - After a long run in one direction a conversion stops up to 1.5 LSB short of its balance.
+     - minor
+     - Open: the settling bench with the comparator connected and clocked through a long run is
+       not built.
+     - staircase_balance; signoff/pending, long_run_lag

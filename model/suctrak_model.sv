@@ -41,7 +41,7 @@ module suctrak_model (
   // hold each block at rest until ready rises.
   logic       outp = 1'b0, outn = 1'b0, tick, sampled;
   logic       power, ready = 1'b0;
-  logic       reset_n, pull_n, run_n, req_n, step_n, strobe_n, save_n, busy_n;
+  logic       reset_n, pull_n, run_n, req_n, step_n, strobe_n, save_n, busy_logic;
   logic       reset, pull, run, req, step, strobe, save, busy;
   logic [3:0] code_coarse;
   logic [5:0] code_fine, new_remaining;
@@ -57,13 +57,14 @@ module suctrak_model (
   gated_logic u_gated (
     .power, .rst_n, .ready, .scan, .outp, .outn, .tick, .sampled, .ack, .threshold, .kept_coarse, .kept_fine,
     .kept_remaining, .kept_sign, .kept_pending, .kept_outcome,
-    .reset_n, .pull_n, .run_n, .req_n, .step_n, .strobe_n, .save_n, .busy_n, .coarse(code_coarse),
+    .reset_n, .pull_n, .run_n, .req_n, .step_n, .strobe_n, .save_n, .busy(busy_logic), .coarse(code_coarse),
     .fine(code_fine), .remaining(new_remaining), .sign_up(new_sign), .pending(new_pending),
     .outcome(new_outcome), .wake_set
   );
 
   assign reset = !(reset_n && ready);
-  assign {pull, run, req, step, strobe, save, busy} = ~{pull_n, run_n, req_n, step_n, strobe_n, save_n, busy_n} & {7{ready}};
+  assign {pull, run, req, step, strobe, save} = ~{pull_n, run_n, req_n, step_n, strobe_n, save_n} & {6{ready}};
+  assign busy = busy_logic && ready;
 
   // LOGIC POWER
   // The header follows scan or busy, and ready follows the header once the rail is up, or at once

@@ -25,7 +25,7 @@ module gated_logic (
   output logic       step_n,
   output logic       strobe_n,
   output logic       save_n,
-  output logic       busy_n,
+  output logic       busy,
   output logic [3:0] coarse,
   output logic [5:0] fine,
   output logic [5:0] remaining,
@@ -48,7 +48,7 @@ module gated_logic (
     .rst_n, .ready(rail_ready), .scan, .outp, .outn, .tick, .sampled, .ack, .threshold, .kept_coarse, .kept_fine,
     .kept_remaining, .kept_sign, .kept_pending, .kept_outcome,
     .reset_n(driven[28]), .pull_n(driven[27]), .run_n(driven[26]), .req_n(driven[25]), .step_n(driven[24]),
-    .strobe_n(driven[23]), .save_n(driven[22]), .busy_n(driven[21]), .coarse(driven[20:17]),
+    .strobe_n(driven[23]), .save_n(driven[22]), .busy(driven[21]), .coarse(driven[20:17]),
     .fine(driven[16:11]), .remaining(driven[10:5]), .sign_up(driven[4]), .pending(driven[3]),
     .outcome(driven[2:1]), .wake_set(driven[0])
   );
@@ -61,7 +61,7 @@ module gated_logic (
   // go low as the rail's charge leaves them. From the next power-up ready holds the logic in reset,
   // so it drives its rest values, which the isolation passes unchanged when ready rises. A scan too
   // short to raise ready loses nothing, but its outputs are unknown again.
-  assign {reset_n, pull_n, run_n, req_n, step_n, strobe_n, save_n, busy_n, coarse, fine} =
+  assign {reset_n, pull_n, run_n, req_n, step_n, strobe_n, save_n, busy, coarse, fine} =
     off ? {18{1'bx}} : driven[28:11];
   assign {remaining, sign_up, pending, outcome, wake_set} = off ? 11'b0 : driven[10:0];
 

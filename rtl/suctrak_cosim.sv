@@ -5,7 +5,7 @@
 module suctrak_cosim (
   input  wire [14:0] in_bits,     // power rst_n ready scan outp outn tick sampled ack threshold[5:0]
   input  wire [19:0] kept_bits,   // kept_coarse[3:0] kept_fine[5:0] kept_remaining[5:0] kept_sign kept_pending kept_outcome[1:0]
-  output wire [28:0] out_bits     // reset_n pull_n run_n req_n step_n strobe_n save_n busy_n coarse[3:0] fine[5:0] remaining[5:0] sign_up pending outcome[1:0] wake_set
+  output wire [28:0] out_bits     // reset_n pull_n run_n req_n step_n strobe_n save_n busy coarse[3:0] fine[5:0] remaining[5:0] sign_up pending outcome[1:0] wake_set
 );
 
   gated_logic u_gated (
@@ -14,7 +14,7 @@ module suctrak_cosim (
     .kept_coarse(kept_bits[19:16]), .kept_fine(kept_bits[15:10]), .kept_remaining(kept_bits[9:4]),
     .kept_sign(kept_bits[3]), .kept_pending(kept_bits[2]), .kept_outcome(kept_bits[1:0]),
     .reset_n(out_bits[28]), .pull_n(out_bits[27]), .run_n(out_bits[26]), .req_n(out_bits[25]),
-    .step_n(out_bits[24]), .strobe_n(out_bits[23]), .save_n(out_bits[22]), .busy_n(out_bits[21]),
+    .step_n(out_bits[24]), .strobe_n(out_bits[23]), .save_n(out_bits[22]), .busy(out_bits[21]),
     .coarse(out_bits[20:17]), .fine(out_bits[16:11]), .remaining(out_bits[10:5]), .sign_up(out_bits[4]),
     .pending(out_bits[3]), .outcome(out_bits[2:1]), .wake_set(out_bits[0])
   );

@@ -24,7 +24,7 @@ module suctrak_logic (
   output logic       step_n,
   output logic       strobe_n,
   output logic       save_n,
-  output logic       busy_n,
+  output logic       busy,           // active high, so that the rail starts off
   output logic [3:0] coarse,         // to the plate drivers and to keep
   output logic [5:0] fine,
   output logic [5:0] remaining,      // to keep
@@ -34,7 +34,7 @@ module suctrak_logic (
   output logic       wake_set
 );
 
-  logic reset, pull, run, req, step, strobe, save, busy;
+  logic reset, pull, run, req, step, strobe, save;
   logic load, clear, saturated, move, up, first, repeated, finish, counting;
 
   // ready is the only asynchronous reset. It rises once the rail is up, and no tick comes before it.
@@ -54,7 +54,6 @@ module suctrak_logic (
     .counting, .first, .up, .repeated, .finish, .remaining, .sign_up, .pending, .wake_set
   );
 
-  assign {reset_n, pull_n, run_n, req_n, step_n, strobe_n, save_n, busy_n} =
-    ~{reset, pull, run, req, step, strobe, save, busy};
+  assign {reset_n, pull_n, run_n, req_n, step_n, strobe_n, save_n} = ~{reset, pull, run, req, step, strobe, save};
 
 endmodule

@@ -6,8 +6,8 @@ import re
 import sys
 from pathlib import Path
 
-SCAN_HZ = 38
-NAMES = ["conversion_energy_pj", "sleep_nw", "logic_leakage_nw", "logic_switching_nw", "average_nw"]
+NAMES = ["conversion_nw", "sleep_nw", "header_off_nw", "recharge_nw", "logic_rail_nw", "logic_leakage_nw",
+         "logic_switching_nw", "average_nw"]
 
 
 def figures(path):
@@ -39,18 +39,22 @@ def main(argv=None):
     except (OSError, ValueError) as error:
         print(f"plot_power: {error}", file=sys.stderr)
         return 1
-    parts = [("conversion", found["conversion_energy_pj"] * 1e-12 * SCAN_HZ * 1e9),
-             ("analog sleep", found["sleep_nw"]),
-             ("logic leakage", found["logic_leakage_nw"]),
+    parts = [("conversion", found["conversion_nw"]),
+             ("always-on sleep", found["sleep_nw"]),
+             ("header off", found["header_off_nw"]),
+             ("rail recharge", found["recharge_nw"]),
+             ("logic nets' recharge", found["logic_rail_nw"]),
+             ("logic leakage while on", found["logic_leakage_nw"]),
              ("logic switching", found["logic_switching_nw"])]
     total = sum(value for _, value in parts)
     if abs(total - found["average_nw"]) > 0.01:
         print(f"plot_power: the parts sum to {total:.3f} nW, the bench printed {found['average_nw']:.3f} nW",
               file=sys.stderr)
         return 1
-    figure, axis = plot.subplots(figsize=(6, 2.8))
+    figure, axis = plot.subplots(figsize=(6, 3.2))
     left = 0.0
-    for (label, value), colour in zip(parts, ["tab:blue", "tab:cyan", "tab:red", "tab:orange"]):
+    colours = ["tab:blue", "tab:cyan", "tab:purple", "tab:green", "tab:olive", "tab:red", "tab:orange"]
+    for (label, value), colour in zip(parts, colours):
         axis.barh([0.5], [value], height=0.5, left=left, color=colour, label=f"{label} {value:.2f} nW")
         left += value
     axis.axvline(45, color="black", linestyle="--", linewidth=1)
@@ -58,8 +62,8 @@ def main(argv=None):
     axis.text(45, 0.8, " 45 nW limit", fontsize=8, va="bottom")
     axis.text(25, 0.8, " 25 nW stretch", fontsize=8, va="bottom", color="grey")
     axis.set_yticks([])
-    axis.set_ylim(-0.9, 1.0)
-    axis.set_xlim(0, 52)
+    axis.set_ylim(-1.6, 1.0)
+    axis.set_xlim(0, 48)
     axis.set_xlabel("nW")
     axis.legend(fontsize=8, loc="lower left", ncol=2, frameon=False)
     axis.set_title(f"{args.title}: {found['average_nw']:.2f} nW", fontsize=10)

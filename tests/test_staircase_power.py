@@ -116,9 +116,10 @@ def test_power_figures_refuse_a_report_that_cannot_be_trusted(old, new):
 
 def test_power_plot_reads_each_figure_once(tmp_path):
     path = tmp_path / "command.log"
-    path.write_text("conversion_energy_pj = 21.386\nsleep_nw = 4.4339\nlogic_leakage_nw = 37.477\n"
-                    "logic_switching_nw = 1.1524\naverage_nw = 43.876\n")
-    assert plot_power.figures(path)["average_nw"] == 43.876
+    path.write_text("conversion_nw = 0.9753\nsleep_nw = 4.7437\nheader_off_nw = 0.6202\nrecharge_nw = 1.7714\n"
+                    "logic_rail_nw = 0.2145\nlogic_leakage_nw = 0.0415\nlogic_switching_nw = 1.4174\n"
+                    "average_nw = 9.784\n")
+    assert plot_power.figures(path)["average_nw"] == 9.784
     path.write_text(path.read_text() + "sleep_nw = 4.4\n")
     with pytest.raises(ValueError):
         plot_power.figures(path)

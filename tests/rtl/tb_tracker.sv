@@ -6,7 +6,7 @@ module tb_tracker;
   logic        rst_n = 1'b1, ready = 1'bx, scan = 1'b0, outp = 1'b0, outn = 1'b0, tick = 1'b0, sampled = 1'b0;
   logic        ack = 1'b0;
   logic [5:0]  threshold = 6'd0;
-  logic        reset_n, pull_n, run_n, req_n, step_n, strobe_n, save_n, busy_n;
+  logic        reset_n, pull_n, run_n, req_n, step_n, strobe_n, save_n;
   logic        reset, pull, run, req, step, strobe, save, busy, done, overrun;
   logic [3:0]  coarse, kept_coarse = 4'd8;
   logic [5:0]  fine, remaining, kept_fine = 6'd16, kept_remaining = 6'd0;
@@ -19,7 +19,7 @@ module tb_tracker;
   logic        last_up;
   realtime     pull_fell, reset_rose;
 
-  assign {reset, pull, run, req, step, strobe, save, busy} = ~{reset_n, pull_n, run_n, req_n, step_n, strobe_n, save_n, busy_n};
+  assign {reset, pull, run, req, step, strobe, save} = ~{reset_n, pull_n, run_n, req_n, step_n, strobe_n, save_n};
 
   suctrak_logic dut (.*);
 

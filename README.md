@@ -13,40 +13,44 @@ technique follows "A 15-nW per Sensor Interference-Immune Readout IC for Capacit
 ## Block diagram
 
 ```
-             vref                                vdd
-              |                                   |
-   pad1 --+---+-------------------+        +------+------------------------------+
-          |   pad_frontend         |        |  logic (SystemVerilog, d_cosim)     |
-   pad2 --+-- reset switches, Cz   |        |  tracker: scan, reset, pull, done   |
-          |   and its driver       |<-reset-|  counter: coarse 4 b, fine 6 b      |
-          |                        |<-pull--|                                     |
-          +-- cdac_coarse  <-------+ c1,c2 -+- cdac_driver <-- code, pull         |
-          +-- cdac_fine    <-------+ f1,f2 -+                                     |
-          |                                 |                                     |
-          +-> comparator --outp/outn------->|  step --> delay_short --> tick ---->|
-                 ^                          |  req  --> delay_settle --> sampled ->|
-                 +-- clk <------------------|  strobe = sampled AND pull           |
-                                            +-------------------------------------+
-   scan, rst_n, ack, threshold[5:0] -> logic;  coarse[3:0], fine[5:0], done, overrun, wake <- logic
+             vref                         vdd (always on)                      vddl (gated)
+              |                            |                                    |
+   pad1 --+---+-------------------+        |   +--------------------------------+-----------+
+          |   pad_frontend         |<-reset-+---|  logic (SystemVerilog, d_cosim)             |
+   pad2 --+-- reset switches, Cz   |<-pull--+-- |  tracker, counter, wake                     |
+          |   and its driver       |   isolation|  restores the kept values on its first tick |
+          +-- cdac_coarse  <-- c1,c2 -- cdac_driver <-- code ---------------------------------|
+          +-- cdac_fine    <-- f1,f2 --         |                                             |
+          +-> comparator --outp/outn------------+----------------------------------------->   |
+                 ^   clk <-- strobe             |  step --> delay_short --> tick -------->    |
+                                                |  req  --> delay_settle --> sampled ---->    |
+   scan --> logic_power: header vdd -> vddl,    +---------------------------------------------+
+            ready, 30 pF on vddl                        | save, new values       ^ kept values
+   rst_n, ack --> keep: 21 low-leakage latches <--------+------------------------+
+                  --> coarse[3:0], fine[5:0], done, overrun, wake
 ```
 
-Every logic output reaches an analog block through a kit inverter (the logic's control outputs are
-active low, and cdac_driver takes the inverted code), and every analog output reaches the logic
-through a bridge with its threshold at vdd/2. The comparator's clock is the
-logic's strobe, the settled request gated by pull, so the settling delay that times the pads'
-return to ground at the end of a conversion fires no decision.
+The logic runs on vddl, which logic_power switches on from a scan edge to the end of the logic's
+work, and keep holds what must survive between scans and drives the output pins. Every logic
+output that reaches an always-on block passes a kit isolation gate on ready (the logic's control
+outputs are active low, and cdac_driver takes the inverted code), every analog output reaches the
+logic through a bridge with its threshold at vdd/2, and the logic's own input buffers sit on vddl.
+The comparator's clock is the logic's strobe, the settled request gated by pull, so the settling
+delay that times the pads' return to ground at the end of a conversion fires no decision.
 
 | Block | File | Contents |
 |---|---|---|
 | `pad_frontend` | cells/pad_frontend.sp | reset switch a pad, Cz = 2 x 4.6 pF of cap_cmim a pad, Cz driver on the vref rail |
 | `cdac_coarse` | cells/cdac_coarse.sp | 2 x 15 units of 342 fF (32 extracted fine units), bits of 1, 2, 4 and 8 units, one instance a unit |
 | `cdac_fine` | cells/cdac_fine.sp, layout/cdac_fine.py | 2 x 63 units of 10.3 fF, bits of 1 to 32 units, 54 shorted dummies, drawn as one common-centroid array and simulated as extracted |
-| `cdac_driver` | cells/cdac_driver.sp | ten plate drivers, one a bit, each driving its side 1 and side 2 plates on the vref rail, gated by pull |
+| `cdac_driver` | cells/cdac_driver.sp | ten plate drivers, one a bit, each driving its side 1 and side 2 plates on the vref rail, gated by pull, with a slowed final fall |
 | `comparator` | cells/comparator.sp | double-tail dynamic comparator with a PMOS input pair, outputs reset low |
 | `delay_settle` | cells/delay_settle.sp | current-starved delay for pad settling, slew-limited trip and output ramp, fast reset edge, bias gated by run |
 | `delay_short` | cells/delay_short.sp | current-starved delay that paces the logic's handshake |
-| `suctrak` | cells/suctrak.sp | the blocks, the logic through d_cosim, kit buffers and bridges |
-| `tracker`, `counter`, `wake` | rtl/ | conversion sequencer with the comparator strobe, coarse-fine counter, touch wake-up; `suctrak_logic` is the synthesisable top and `suctrak_cosim` its co-simulation wrapper |
+| `logic_power` | cells/logic_power.sp | PMOS header from vdd to vddl, 30 pF of cap_cmim on vddl, power = scan OR busy, ready once vddl is up |
+| `keep` | cells/keep.sp | 21 low-leakage latches for the code, the wake sum and its sign, a pending touch, wake and the outcome, written through transmission gates while save is high |
+| `suctrak` | cells/suctrak.sp | the blocks, the logic through d_cosim, isolation gates, kit buffers and bridges |
+| `tracker`, `counter`, `wake` | rtl/ | conversion sequencer with the comparator strobe, save, busy and the restore, coarse-fine counter, touch wake-up; `suctrak_logic` is the synthesisable top, and `gated_logic` and `suctrak_cosim` its simulation wrappers, which take its state away at every power-down |
 | model | model/ | real-number model of the analog blocks around the same logic, with the track sequence and the linearity sweep |
 
 ## Results
