@@ -66,10 +66,12 @@ Modes
      - the end of a conversion (``done`` or ``overrun``)
      - nothing is biased: the pads are held at ground by their reset switches, the delay chains'
        bias is switched off with ``run``, the comparator's clock is low and its tail is off, the
-       CDAC plates rest low, the logic holds the code and leaks
+       CDAC plates rest low, the logic's rail is switched off, and keep holds the code and the
+       wake state and drives the output pins
    * - Conversion
      - a rising edge of ``scan``
-     - the reset switches open, Cz and the CDAC plates pull the pads up together, the comparator
+     - logic_power switches the logic's rail on, and once ``ready`` is up the logic restores the
+       kept values on its first tick; the reset switches open, Cz and the CDAC plates pull the pads up together, the comparator
        decides once per step of one fine LSB, paced by delay_settle (pad settling) and
        delay_short (the logic's handshake); ends after three sign changes
    * - Overrun
@@ -84,6 +86,42 @@ Modes
    * - Wake
      - the conversion whose net-step sum reaches ``threshold``
      - ``wake`` high until ``ack``; it changes nothing in the conversion
+
+Power domains
+-------------
+
+The logic runs for a few microseconds of each 26 ms scan period, so it is switched off between
+scans, and what must survive a scan is held in an always-on bank of low-leakage latches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Domain
+     - Supply
+     - Contents
+   * - always-on
+     - ``vdd``
+     - the analog blocks, logic_power, keep, the isolation gates and the interface cells
+   * - gated
+     - ``vddl``, switched from ``vdd``
+     - the routed logic (tracker, counter and wake) and its input buffers
+
+logic_power switches ``vddl`` on through a PMOS header (120 um, L 0.5 um) while ``power`` = ``scan``
+OR ``busy`` is high, and raises ``ready`` once ``vddl`` is at least 99.7 % of ``vdd``. The 30 pF
+rail capacitor carries a tick's 2.5 pC with 53.3, 50.1 and 56.2 mV of droop at tt, ss_cold and
+ff_hot (``signoff sim benches/blocks.toml logic_power --corner C`` on the cells of commit 65f7baf,
+unchanged since) and up to 60.0 mV at the crossings of the specification's ranges (Crossings), and
+the flow's late derate takes 90 mV. While ``ready`` is low, a kit gate on ``vdd`` holds every logic output that reaches an
+always-on block at its rest value: the reset switches closed and ``pull``, ``req``, ``strobe``,
+``run``, ``step`` and ``save`` low.
+
+A scan runs as follows. ``scan`` rises and the header turns on; when ``ready`` rises the logic's
+first tick loads the kept code, wake sum and outcome, and the conversion starts as before. At its
+end the logic raises ``save`` for one state and keep takes the new values, so the code pins change
+only then and settle before ``done`` rises. Once ``scan`` has fallen and the pads are grounded,
+``busy`` falls, the header turns off and ``ready`` falls with it. keep's 21 latches hold the code,
+the wake sum and its sign, a pending touch, ``wake`` and the outcome, and drive the pins; ``rst_n``
+loads them at any time and ``ack`` clears ``wake``.
 
 Transfer
 --------
@@ -128,12 +166,12 @@ Specification and results
 -------------------------
 
 Every figure below comes from the ``signoff run`` of both configurations in one .ci/run on a clean
-clone of commit 33c5994 on 8 cores, unless its row names another run. The whole .ci/run took
-51 minutes (3071 s). The fine CDAC is simulated as extracted from its layout, every
-other block on the schematic: hand-written SPICE with junction areas and estimated wire loads. The
-linearity rows come from the real-number model with the capacitances, the pad parasitic and the
-comparator offset simulated in the same run for each mismatch sample, and model_agreement compares
-that model with the transistors.
+clone of commit f1d1232 on 8 cores, unless its row names another run. The whole .ci/run took
+138 minutes (8278 s; spec checks 6148 s, faults 2051 s). The fine CDAC is simulated as extracted from its layout, every other block on the
+schematic: hand-written SPICE with junction areas and estimated wire loads. The linearity rows come
+from the real-number model with the capacitances, the pad parasitic and the comparator offset
+simulated in the same run for each mismatch sample, and model_agreement compares that model with
+the transistors.
 
 .. list-table::
    :header-rows: 1
@@ -147,8 +185,8 @@ that model with the transistors.
    * - function_tt: mistracks of the tracking sequence (8 conversions), transistors
      - 0
      - 0
-     -
-     -
+     - 
+     - 
      - met
    * - function: the same at every corner
      - 0
@@ -158,16 +196,16 @@ that model with the transistors.
      - met
    * - step_3pf: code change for a +3 pF step at a constant pad sum, less 3 pF over the LSB
      - +-2 LSB
-     - -0.40 LSB
-     - -0.91 LSB
-     - -0.20 LSB
-     - met, 1.09 LSB margin at ss_cold
+     - -0.44 LSB
+     - -0.98 LSB
+     - -0.27 LSB
+     - met, 1.02 LSB margin at ss_cold
    * - coarse_step_time: conversion time of a one-coarse-LSB change, scan edge to done
      - 10 us
-     - 3.58 us
-     - 5.27 us
-     - 3.27 us
-     - met, 4.73 us margin at ss_cold
+     - 3.65 us
+     - 5.23 us
+     - 3.32 us
+     - met, 4.77 us margin at ss_cold
    * - interferer: code shift under 200 mV, 50 kHz common mode, 2 % pad mismatch
      - 1 LSB
      - 0 LSB
@@ -177,8 +215,8 @@ that model with the transistors.
    * - offset: comparator offset sigma, 30 mismatch samples, schematic
      - 8 mV
      - 1.70 mV
-     -
-     -
+     - 
+     - 
      - met
    * - dnl: largest DNL over codes 0 to 543, 20 mismatch samples, model
      - 1 LSB
@@ -200,53 +238,52 @@ that model with the transistors.
      - met at the limit
    * - power: average power at 38 Hz, no touch, with the routed logic
      - 45 nW
-     - 43.87 nW
-     -
-     -
-     - met, 1.13 nW margin
+     - 8.87 nW
+     - 
+     - 
+     - met, 36.13 nW margin
    * - power_stretch (stretch, gates nothing)
      - 25 nW
-     - 43.87 nW
-     -
-     -
-     - missed by 18.87 nW
+     - 8.87 nW
+     - 
+     - 
+     - met, 16.13 nW margin
    * - logic_bench: failed checks of the self-checking logic bench
      - 0
-     - 0 of 2014
-     -
-     -
+     - 0 of 11399
+     - 
+     - 
      - met
    * - logic_reset: outputs unknown after reset in Icarus
      - 0
      - 0
-     -
-     -
+     - 
+     - 
      - met
    * - flow_violations: router violations, opens and shorts
      - 0
      - 0
-     -
-     -
+     - 
+     - 
      - met
-   * - flow_setup: worst setup slack, slow and fast Liberty, 5 % derate
+   * - flow_setup: worst setup slack, slow and fast Liberty, derated
      - 0 ns at least
-     - 2.035 ns (fast; 5.423 ns slow)
-     -
-     -
+     - 1.825 ns (fast; 3.250 ns slow)
+     - 
+     - 
      - met
-   * - flow_hold: worst hold slack, slow and fast Liberty, 5 % derate
+   * - flow_hold: worst hold slack, slow and fast Liberty, derated
      - 0 ns at least
-     - 0.033 ns (fast; 0.066 ns slow)
-     -
-     -
-     - met
+     - 0.003 ns (slow; 0.034 ns fast)
+     - 
+     - 
+     - met, 3 ps margin
 
 The flow rows and the logic rows have no analog corner: the flow times the routed logic against
 the kit's slow and fast Liberty itself, and the logic bench runs around the model. dnl and inl are
 rows at tt; their ss_cold and ff_hot columns come from ``signoff sim signoff/suctrak.toml linearity
---corner C`` (20 samples each) on the tree of commit b7b58ef, whose linearity bench, cells and
-model are those of commit 33c5994 (only the converter benches' pacing differs). The project's own
-rows on the same staircase, and the fine CDAC's configuration:
+--corner C`` (20 samples each) on commit f1d1232. The project's own rows, and the fine CDAC's
+configuration:
 
 .. list-table::
    :header-rows: 1
@@ -258,14 +295,19 @@ rows on the same staircase, and the fine CDAC's configuration:
      - ff_hot
    * - staircase_balance: each transistor code against its own balance code
      - 2 LSB
-     - 1.41 LSB
-     - 0.69 LSB
-     - 1.30 LSB
+     - 1.43 LSB
+     - 0.72 LSB
+     - 1.33 LSB
    * - staircase_overruns
      - 0
      - 0
      - 0
      - 0
+   * - pad_excursion: lowest pad voltage when pull falls at codes 543 and 0, largest pad driven
+     - -300 mV at least
+     - -120.0 mV
+     - -62.2 mV
+     - -209.4 mV
    * - fine_dnl (signoff/cdac_fine.toml): DNL of the extracted, mismatched fine pair, 20 samples
      - 1 LSB
      - 0.080 LSB
@@ -283,24 +325,19 @@ Other figures of the same run:
      - ff_hot
      - Bench
    * - largest code error against the balance code, tracking sequence
-     - 0.53 LSB
-     - 1.09 LSB
-     - 0.69 LSB
-     - track
-   * - conversion time of an unchanged pad pair (four comparisons)
-     - 0.50 us
-     - 0.76 to 0.77 us
-     - 0.43 us
+     - 0.55 LSB
+     - 0.60 LSB
+     - 0.66 LSB
      - track
    * - fine LSB at a pad sum of 18.4 pF
-     - 43.86 fF
-     - 46.22 fF
-     - 41.55 fF
+     - 43.83 fF
+     - 46.17 fF
+     - 41.51 fF
      - step
    * - span, 542 LSB at a pad sum of 18.4 pF (from the fine LSB)
-     - 23.77 pF
-     - 25.05 pF
-     - 22.52 pF
+     - 23.76 pF
+     - 25.02 pF
+     - 22.50 pF
      - step
    * - coarse unit in fine units (32 by design)
      - 32.01
@@ -308,25 +345,18 @@ Other figures of the same run:
      - 31.78
      - step
    * - lowest pad voltage when pull falls (14.6 pF pads)
-     - -172 mV
-     - -101 mV
-     - -217 mV
+     - -121 mV
+     - -59 mV
+     - -188 mV
      - track
-   * - comparator offset taken into the model, 20 samples
-     - -2.93 to +3.46 mV
-     -
-     -
-     - linearity
    * - transistor run of the staircase, CPU seconds of ngspice
-     - 920 s
-     - 1409 s
-     - 922 s
+     - 2502 s
+     - 5225 s
+     - 2357 s
      - staircase
 
 A tracking conversion ends on one of the two codes beside its balance, so code errors up to 1 LSB
-are its quantisation; the 1.09 LSB at ss_cold is the last scan of the track bench, whose comparator
-decisions near a balance about 0.1 LSB from a code depended on the path (design notes, Transient
-runs).
+are its quantisation.
 
 Model against the transistors
 -----------------------------
@@ -346,56 +376,145 @@ between the sides, about 0.1 LSB (signoff/pending, model_cross_coupling).
 Power
 -----
 
-The power bench (benches/power.py) at tt, in the same run: the conversion of an unchanged pad pair
-and the sleep after it on transistors, and the routed logic's power from its own OpenSTA session on
-the routed netlist and parasitics with the typical Liberty and every pin's activity from a VCD of
-one conversion and the sleep after it (12 ticks), over one 38 Hz scan period.
+The power bench (benches/power.py) runs two scans of an unchanged pad pair on the transistors, keep,
+the isolation and logic_power included, and takes the conversion energy from the second scan and the
+sleep current from the quiet stretch after it. Two copies of logic_power on supplies of their own
+give the recharge of an emptied rail at each scan and the header's off current with ``vddl`` at
+0 V, because the co-simulated logic draws nothing from the converter's own rail. The routed logic's
+part comes from the flow run in the bench's own folder: its leakage for the 20 us that the header
+is on in each scan (the typical Liberty's figure brought to the corner by its cells simulated at
+25 C and at the corner), its switching from the activity of one conversion and the sleep after it
+(12 ticks), and the recharge of its nets. Every part is taken over one 38 Hz scan period. The tt
+column is the CI run of commit f1d1232, and ff_hot is ``signoff sim signoff/suctrak.toml power
+--corner ff_hot`` on the same commit. At ss_cold the bench stops at the first scan's fall (design
+notes, Power domains; signoff/pending, power_ss_cold), and its sleep by block is below.
 
 .. list-table::
    :header-rows: 1
 
    * - Item
-     - Budget or limit
+     - Budget
      - tt
-   * - Conversion energy of an unchanged pad pair (0.50 us), both rails
+     - ff_hot
+   * - Conversion of an unchanged pad pair, both rails
      - 50 pJ
-     - 21.33 pJ, 0.81 nW at 38 Hz
-   * - Analog sleep, both rails at 1.2 V
-     - 8 nW
-     - 4.43 nW (3.68 nA from vdd, 0.01 nA from vref)
-   * - Analog average at 38 Hz
+     - 25.53 pJ, 0.97 nW
+     - 33.99 pJ, 1.29 nW
+   * - Always-on sleep, both rails
+     - 5 nW with the header
+     - 3.83 nW (3.18 nA from vdd, 0.01 nA from vref)
+     - 251.73 nW (208.85 nA from vdd, 0.92 nA from vref)
+   * - Header off, ``vddl`` at 0 V
      -
-     - 5.24 nW
-   * - Logic leakage, routed (261 cells, 27 registers)
-     - 19 nW
-     - 37.48 nW
-   * - Logic switching at 38 Hz
+     - 0.62 nW (0.52 nA)
+     - 36.01 nW (30.01 nA)
+   * - Recharge of the 30 pF rail each scan
+     - 3.5 nW for the gated logic
+     - 1.77 nW (46.6 pJ)
+     - 1.91 nW (50.3 pJ)
+   * - Recharge of the logic's nets each scan
      -
-     - 1.15 nW
+     - 0.22 nW (3.95 pF)
+     - 0.26 nW
+   * - Logic leakage while on
+     -
+     - 0.04 nW (55.8 nW for 20 us)
+     - 2.30 nW (3024 nW for 20 us)
+   * - Logic switching
+     -
+     - 1.42 nW (37.5 pJ over 12 ticks)
+     - 1.72 nW
    * - Average power
      - 45 nW (25 nW stretch)
-     - 43.87 nW
+     - 8.87 nW
+     - 295.23 nW
+
+The rows judge the average at tt, 8.87 nW against 45 nW and the 25 nW stretch. At ff_hot the
+always-on blocks and the header's off current are 97 % of the average: they leak 66 and 58 times
+more than at tt. Every current is counted at 1.2 V. The logic's switching at ff_hot is the typical
+Liberty's energy scaled by the square of the corner's supply, an estimate.
 
 .. figure:: power.png
 
-   The average power's breakdown from the power bench at tt (scripts/plot_power.py on its log),
-   CI run of commit 33c5994. The logic's leakage is 85 % of the total; the stretch of 25 nW would
-   need a logic of about half today's cells (design notes, Logic and co-simulation).
+   The average power's parts at tt from the power bench (scripts/plot_power.py on its log), CI run
+   of commit f1d1232. The switched rail's recharge and the logic's switching take 39 % of
+   it, the always-on blocks' sleep 43 %.
+
+The sleep bench (benches/sleep.sp) gives each always-on block's sleep current from a supply of its
+own, both rails, with the converter between scans (``signoff sim signoff/suctrak.toml sleep
+--corner C`` on commit f1d1232):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt
+     - ss_cold
+     - ff_hot
+   * - pad_frontend
+     - 0.220 nA
+     - 0.018 nA
+     - 3.974 nA
+   * - cdac_driver
+     - 0.690 nA
+     - 0.029 nA
+     - 38.6 nA
+   * - comparator
+     - 0.246 nA
+     - 0.008 nA
+     - 14.3 nA
+   * - delay_settle
+     - 0.081 nA
+     - 0.004 nA
+     - 5.297 nA
+   * - delay_short
+     - 0.165 nA
+     - 0.008 nA
+     - 9.666 nA
+   * - logic_power, header off with vddl at 0 V
+     - 0.767 nA
+     - 0.034 nA
+     - 35.7 nA
+   * - keep
+     - 0.342 nA
+     - 0.016 nA
+     - 40.3 nA
+   * - pin input buffers (scan, ack, rst_n)
+     - 0.272 nA
+     - 0.010 nA
+     - 17.0 nA
+   * - isolation gates
+     - 1.438 nA
+     - 0.111 nA
+     - 54.9 nA
+   * - all blocks
+     - 4.220 nA
+     - 0.239 nA
+     - 219.7 nA
+
+.. figure:: sleep.png
+
+   The same on a logarithmic scale (scripts/plot_sleep.py on the three runs' logs).
 
 Routed logic
 ------------
 
-flow/run.py runs the kit's stock OpenROAD flow on rtl/suctrak_logic.sv at the slow and fast
-Liberty corners with a 5 % derate, plain fill and no decap, no port buffers (every port meets a kit
-cell inside the macro) and no hold delay cells (hold is met with minimum input delays taken from
-the simulated delay chains). In the flow bench of the same run: 261 cells (27 registers, 8 clock
-buffers, 0 hold buffers) and 1255 fill cells, 0 violations, setup slack 2.035 ns and hold slack
-0.033 ns at the fast corner (5.423 and 0.066 ns at the slow one).
+flow/run.py runs the kit's stock OpenROAD flow on rtl/suctrak_logic.sv and times the routed result
+at the slow and fast Liberty one corner at a time. The tick's period at each corner is the shortest
+delay_short edge of its process and supply over -40 C to 85 C and the resistor corners, less 5 %:
+8.085 ns at ss and 1.08 V, 4.317 ns at ff and 1.32 V (delay bench at eight corners). The late derate
+is 5 % times the slowing of a 90 mV droop of the gated rail (1.226 slow, 1.136 fast), the early
+derate 5 %. Fill is plain, with no decap and no port buffers (every port meets a kit cell inside
+the macro), and the resizer meets hold with plain buffers, as the delay cells are kept out. In the
+flow bench of the CI run of commit f1d1232: 399 cells (32
+registers, 12 clock buffers, 23 hold buffers) and 1589 fill cells, 0 violations, setup slack
+1.825 ns at the fast corner and 3.250 ns at the slow one, and hold slack 0.034 ns at the fast
+corner and 0.003 ns at the slow one. scan, rst_n and ack each reach exactly one register.
 
 .. figure:: routed_logic.png
 
    The routed logic from the flow bench's final DEF (scripts/plot_routed.py), CI run of commit
-   33c5994: cells by kind over the routed wires.
+   f1d1232: cells by kind over the routed wires.
 
 Plots
 -----
@@ -403,13 +522,13 @@ Plots
 .. figure:: transfer.png
 
    Code against pad difference on the model at a pad sum of 18.4 pF, mismatch sample 1 at each
-   corner (scripts/plot_transfer.py on the linearity bench's table; ``signoff sim
-   signoff/suctrak.toml linearity --corner C`` on the tree of commit b7b58ef, whose linearity
-   bench is that of commit 33c5994): 43.87, 46.46 and 41.27 fF a code at tt, ss_cold and ff_hot.
+   corner (scripts/plot_transfer.py on the linearity bench's table; tt from the CI run of commit
+   f1d1232, ss_cold and ff_hot from ``signoff sim signoff/suctrak.toml linearity --corner C`` on
+   the same commit): 43.87, 46.46 and 41.27 fF a code at tt, ss_cold and ff_hot.
 
 .. figure:: linearity_tt.png
 
-   DNL and INL against code at tt (scripts/plot_linearity.py), CI run of commit 33c5994, mismatch
+   DNL and INL against code at tt (scripts/plot_linearity.py), CI run of commit f1d1232, mismatch
    sample 7, the sample with the largest DNL (0.125 LSB). The linearity bench sweeps the pad
    difference over codes 0 to 543 at a constant pad sum in both directions, in steps of 1/32 LSB,
    so DNL and INL are quantised to 0.031 LSB. The INL steps sit at coarse toggles, where the
@@ -419,22 +538,24 @@ Plots
 
    Conversion time, scan edge to done, against the code change of each conversion of the track
    and step benches at the three corners (scripts/plot_conversion_time.py), CI run of commit
-   33c5994: about 0.1 us a code at tt and ff_hot and 0.16 us at ss_cold once a conversion runs,
-   and four comparisons for an unchanged pair. The 10 us limit is for one coarse LSB, 32 codes;
-   the 64-code step at ss_cold took 10.36 us.
+   f1d1232: about 0.1 us a code at tt and ff_hot and 0.16 us at ss_cold once a conversion runs, and
+   0.56, 0.87 and 0.48 us for an unchanged pair at tt, ss_cold and ff_hot, which includes the
+   logic's rail coming up. The 10 us limit is for one coarse LSB, 32 codes; the 64-code step at
+   ss_cold took 10.47 us.
 
 .. figure:: compression.png
 
    The code change of a touch on pad 1 alone against the same capacitance split over both pads,
-   on the model at typical (scripts/plot_compression.py with model/typical.params, commit
-   33c5994): a 3 pF touch on one pad gives 0.94 of the split change, since it also raises the pad
-   sum. Below 1 pF the ratio is set by the one-LSB quantisation.
+   on the model at typical (scripts/plot_compression.py with model/typical.params, commit f1d1232): a
+   3 pF touch on one pad gives 0.94 of the split change, since it also raises the pad sum. Below
+   1 pF the ratio is set by the one-LSB quantisation.
 
 .. figure:: track_tt.png
 
-   The track bench at tt, CI run of commit 33c5994 (scripts/plot_track.py): the code against the
+   The track bench at tt, CI run of commit f1d1232 (scripts/plot_track.py): the code against the
    balance code of each scan's own simulated capacitors, each comparator decision as the code step
-   it made, the pad voltages and the scan and pull signals.
+   it made, the pad voltages and the scan and pull signals. The code pins change when keep takes
+   the new code at the end of each conversion.
 
 .. figure:: cdac_fine.png
 

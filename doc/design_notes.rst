@@ -187,6 +187,21 @@ The isolation leaks more than planned
    ready_b's driver in logic_power.
 
 
+The power bench stops at ss_cold
+   Symptom: ``signoff sim signoff/suctrak.toml power --corner ss_cold`` on commit f1d1232 stopped
+   with "Timestep too small; time = 2.1e-05, timestep = 2.5e-21: trouble with node
+   vmeter_rail_supply#branch", at the fall of the first scan, 20 us after its rise. tt and ff_hot
+   ran through.
+   What was run, each a copy of the run folder to 23 us with ngspice alone: the rail pacing as
+   committed, the earlier form (power high and ready low), and the committed form gated by power
+   too all stopped at 21.0 us, the last naming vmeter_header_rail#branch; so did a 10 ns fall of
+   scan. With both rail meters and their pacing taken out, the copy ran through 23 us.
+   Cause: not found. The meters are idle copies of logic_power on supplies of their own, with
+   their rails held up or at 0 V, and nothing of them moves at 21 us; the step after the scan
+   source's corner fails in the whole matrix and names a meter's source. Open in signoff/pending
+   (power_ss_cold), so the datasheet gives the average at tt and ff_hot and the sleep current by
+   block at every corner.
+
 Transient runs
 --------------
 
@@ -519,11 +534,18 @@ CI took two hours once the power domains were in
      KLU as above.
    - ``make test`` runs signoff with three times as many runs side by side as there are cores, so
      that the staircase starts with the first runs and not after the mismatch samples.
+   - delay_short's pacing only while one of its detectors' sense nodes is between about 5 % and
+     95 % of the supply, in place of the whole flight: 11,638 accepted points against 11,564 in the
+     same 30 us cut at tt. The solver takes the flight in short steps of its own, so the pacing
+     costs nothing there. Not kept.
 
-   Result: the CI run in the README. The 60 minutes aimed at need about half of today's cost a
-   comparison: a delay_short detector that snaps, so that its flight needs no pacing (38 % of the
-   points), is the largest single step, and it is listed as open (signoff/pending,
-   delay_short_trigger).
+   Result: the CI run of commit f1d1232 took 138 minutes (spec checks 6148 s, faults 2051 s), with
+   other runs of this project on the machine for 41 minutes of it; the staircase at ss_cold took
+   5225 CPU-seconds of ngspice, against 2388 beside three other runs, and ended the spec checks,
+   and the faults' track bench at tt took 34 minutes. That is past the 120 minutes after which a
+   landing is refused. The 60 minutes aimed at need about half of today's cost a comparison. The points while delay_short is in flight are the circuit's own, so the step is a
+   delay_short whose ramp and detector the solver can cross in longer steps (signoff/pending,
+   delay_short_trigger), together with fewer devices evaluated at every point.
 
 Pad excursion
 -------------

@@ -304,7 +304,7 @@ Review of the complete specification and of the power domains
 The landed design was read whole with a clean-clone CI run of commit 46e1821, the plan for the
 power-gated logic and the scan timer was reviewed before any of it was built, and conversions at
 the ends of the code range were run on the landed design at tt, ss_cold and ff_hot. The rows
-below name the CI run of commit 6b06e55, the first with the power domains.
+below name the CI run of commit f1d1232.
 
 .. list-table::
    :header-rows: 1

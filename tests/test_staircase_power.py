@@ -8,6 +8,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "scripts"))
 import logic_power  # noqa: E402
 import plot_power  # noqa: E402
+import plot_sleep  # noqa: E402
 import staircase  # noqa: E402
 
 
@@ -123,3 +124,36 @@ def test_power_plot_reads_each_figure_once(tmp_path):
     path.write_text(path.read_text() + "sleep_nw = 4.4\n")
     with pytest.raises(ValueError):
         plot_power.figures(path)
+
+
+SLEEP_LOG = """sleep_pad_frontend_na = 2.1959307200e-01
+sleep_cdac_driver_na = 6.9008654700e-01
+sleep_comparator_na = 2.4555570000e-01
+sleep_delay_settle_na = 8.1457710000e-02
+sleep_delay_short_na = 1.6471800000e-01
+sleep_logic_power_na = 7.6691240000e-01
+sleep_keep_na = 3.4227310000e-01
+sleep_input_buffers_na = 2.7153020000e-01
+sleep_isolation_na = 1.4381090000e+00
+sleep_blocks_na = 4.2202357290e+00
+"""
+
+
+def test_sleep_plot_reads_each_block(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(SLEEP_LOG)
+    found = plot_sleep.currents(path)
+    assert found["isolation"] == pytest.approx(1.438109)
+    assert found["delay_settle"] == pytest.approx(0.08145771)
+
+
+@pytest.mark.parametrize("old, new", [("sleep_keep_na = 3.4227310000e-01\n", ""),            # a block missing
+                                      ("sleep_keep_na = 3.42", "sleep_keep_na = x3.42"),       # garbled
+                                      ("sleep_keep_na = 3.42", "sleep_keep_na = -3.42"),       # sign turned
+                                      ("sleep_blocks_na = 4.22", "sleep_blocks_na = 8.44")])   # sum twice
+def test_sleep_plot_refuses_a_log_that_cannot_be_trusted(tmp_path, old, new):
+    path = tmp_path / "run.log"
+    assert old in SLEEP_LOG
+    path.write_text(SLEEP_LOG.replace(old, new))
+    with pytest.raises(ValueError):
+        plot_sleep.currents(path)

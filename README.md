@@ -56,86 +56,86 @@ delay that times the pads' return to ground at the end of a conversion fires no 
 ## Results
 
 The results come from the `signoff run` of both configurations in one .ci/run on a clean clone of
-commit 33c5994 on 8 cores, which took 51 minutes (3071 s, 180 CPU-minutes). The fine
-CDAC is simulated as extracted from its layout, every other block on the schematic: hand-written
-SPICE with junction areas and estimated wire loads. A row's worst corner is given, and its margin
-to the limit. The Suctrak datasheet holds the same figures with the plots.
+commit f1d1232 on 8 cores, which took 138 minutes (8278 s). The fine CDAC is simulated as
+extracted from its layout, every other block on the schematic: hand-written SPICE with junction
+areas and estimated wire loads. A row's worst corner is given, and its margin to the limit. The Suctrak datasheet holds
+the same figures with the plots.
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst corner, margin |
 |---|---|---|---|---|---|
 | function_tt | 0 mistracks of 8 | 0 | | | tt, met |
 | function | 0 mistracks of 8 | 0 | 0 | 0 | every corner, met |
-| step_3pf | +-2 LSB | -0.40 LSB | -0.91 LSB | -0.20 LSB | ss_cold, 1.09 LSB |
-| coarse_step_time | 10 us | 3.58 us | 5.27 us | 3.27 us | ss_cold, 4.73 us |
+| step_3pf | +-2 LSB | -0.44 LSB | -0.98 LSB | -0.27 LSB | ss_cold, 1.02 LSB |
+| coarse_step_time | 10 us | 3.65 us | 5.23 us | 3.32 us | ss_cold, 4.77 us |
 | interferer | 1 LSB | 0 LSB | 0 LSB | 0 LSB | every corner, 1 LSB |
 | offset | 8 mV sigma | 1.70 mV, 30 samples | | | tt, 6.30 mV |
 | dnl | 1 LSB | 0.125 LSB, 20 samples | | | tt, 0.875 LSB |
 | inl | 2 LSB | 0.324 LSB, 20 samples | | | tt, 1.676 LSB |
 | model_agreement | 1 LSB | 1 LSB | 1 LSB | 1 LSB | every corner, met at the limit |
-| power | 45 nW | 43.87 nW | | | tt, 1.13 nW |
-| power_stretch (stretch) | 25 nW | 43.87 nW | | | missed by 18.87 nW |
-| logic_bench | 0 failed checks | 0 of 2014 | | | met |
+| power | 45 nW | 8.87 nW | | | tt, 36.13 nW |
+| power_stretch (stretch) | 25 nW | 8.87 nW | | | tt, 16.13 nW |
+| logic_bench | 0 failed checks | 0 of 11399 | | | met |
 | logic_reset | 0 unknown outputs | 0 | | | met |
 | flow_violations | 0 | 0 | | | met |
-| flow_setup | 0 ns at least | 2.035 ns (fast; 5.423 ns slow) | | | fast Liberty, met |
-| flow_hold | 0 ns at least | 0.033 ns (fast; 0.066 ns slow) | | | fast Liberty, met |
-| staircase_balance (project) | 2 LSB | 1.41 LSB | 0.69 LSB | 1.30 LSB | tt, 0.59 LSB |
+| flow_setup | 0 ns at least | 1.825 ns (fast; 3.250 ns slow) | | | fast Liberty, met |
+| flow_hold | 0 ns at least | 0.003 ns (slow; 0.034 ns fast) | | | slow Liberty, 3 ps |
+| staircase_balance (project) | 2 LSB | 1.43 LSB | 0.72 LSB | 1.33 LSB | tt, 0.57 LSB |
 | staircase_overruns (project) | 0 | 0 | 0 | 0 | met |
-| fine_dnl (cdac_fine) | 1 LSB | 0.080 LSB, 20 samples | | | tt, 0.92 LSB |
+| pad_excursion (project) | -300 mV at least | -120.0 mV | -62.2 mV | -209.4 mV | ff_hot, 90.6 mV |
+| fine_dnl (cdac_fine) | 1 LSB | 0.080 LSB, 20 samples | | | tt, 0.920 LSB |
 
 Other figures of the same run:
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| largest code error against the balance code | 0.53 LSB | 1.09 LSB | 0.69 LSB | track |
-| lowest pad voltage (pad_min_mv) | -172 mV | -101 mV | -217 mV | track (14.6 pF scan) |
-| fine LSB at a pad sum of 18.4 pF | 43.86 fF | 46.22 fF | 41.55 fF | step |
+| largest code error against the balance code | 0.55 LSB | 0.60 LSB | 0.66 LSB | track |
+| lowest pad voltage (pad_min_mv) | -121 mV | -59 mV | -188 mV | track (14.6 pF scan) |
+| fine LSB at a pad sum of 18.4 pF | 43.83 fF | 46.17 fF | 41.51 fF | step |
 | coarse unit in fine units (coarse_to_fine) | 32.01 | 32.20 | 31.78 | step |
-| transistor run of the staircase (ngspice CPU) | 920 s | 1409 s | 922 s | staircase |
-| conversion energy of an unchanged pad pair | 21.33 pJ | | | power |
-| analog sleep, both rails at 1.2 V | 4.43 nW (3.68 nA from vdd, 0.01 nA from vref) | | | power |
-| analog average at 38 Hz | 5.24 nW | | | power |
-| routed logic: leakage, switching at 38 Hz | 37.48 nW, 1.15 nW | | | power |
-| routed logic: cells, registers, clock buffers, hold buffers | 261, 27, 8, 0 | | | flow |
-| DNL, INL over 20 samples (ss_cold and ff_hot from another run, below) | 0.125, 0.324 LSB | 0.305, 0.395 LSB | 0.339, 0.600 LSB | linearity |
-
-The DNL and INL at ss_cold and ff_hot come from `signoff sim signoff/suctrak.toml linearity --corner
-C` on the tree of commit b7b58ef, whose linearity bench, cells and model are this run's (only the
-converter benches' pacing differs); `signoff run` draws its mismatch samples at tt only.
+| transistor run of the staircase (ngspice CPU, 13 runs on 8 cores) | 2502 s | 5225 s | 2357 s | staircase |
+| conversion energy of an unchanged pad pair | 25.53 pJ | | | power |
+| always-on sleep, both rails at 1.2 V | 3.83 nW (3.18 nA from vdd, 0.01 nA from vref) | | | power |
+| header off, rail recharge | 0.62 nW, 1.77 nW | | | power |
+| routed logic: leakage while on, switching, nets' recharge | 0.04 nW, 1.42 nW, 0.22 nW | | | power |
+| routed logic: cells, registers, clock buffers, hold buffers | 399, 32, 12, 23 | | | flow |
 
 The code error is the capacitance between a conversion's code and its balance code, in fine units,
 with only switched capacitance counted as CDAC and the coarse and fine units taken apart from the
 run's own meters (design notes, Drawn fine CDAC). A tracking conversion ends on one of the two codes
-beside its balance, so errors up to 1 LSB are its quantisation. The 1.09 LSB at ss_cold is the last
-scan of the track bench, which returns from a one-coarse-LSB step: there the comparator's decisions
-near a balance about 0.1 LSB from a code depended on the path (design notes, Transient runs).
+beside its balance, so errors up to 1 LSB are its quantisation.
 
-The average power is 43.87 nW at tt against 45 nW: conversion 0.81 nW (21.33 pJ at 38 Hz), analog
-sleep 4.43 nW, the routed logic's leakage 37.48 nW and its switching 1.15 nW. The logic's leakage
-is most of it, and it sets the missed 25 nW stretch: the stretch would need a logic of about half
-today's cells (design notes, Logic and co-simulation). The staircase (model_agreement) runs six
+The average power is 8.87 nW at tt against 45 nW and the 25 nW stretch: conversion 0.97 nW
+(25.53 pJ at 38 Hz), always-on sleep 3.83 nW, the header's off current 0.62 nW, the recharge of
+the 30 pF rail 1.77 nW, the logic's leakage for the 20 us that it is on 0.04 nW, its switching
+1.42 nW and the recharge of its nets 0.22 nW. The logic is switched off between scans, and keep
+holds the code and the wake state in 21 latches on the always-on supply. At ff_hot the same bench
+gives 295 nW, 97 % of it the always-on blocks and the header leaking at 85 C (`signoff sim
+signoff/suctrak.toml power --corner ff_hot` on commit f1d1232); at ss_cold the bench stops
+(signoff/pending, power_ss_cold), and the sleep bench gives 0.24 nA for every always-on block
+together against 4.22 nA at tt and 220 nA at ff_hot. The staircase (model_agreement) runs six
 levels one coarse LSB apart at a constant pad sum, on the transistors and on the model with its
 values simulated at the same corner; the two agree to 1 LSB, the limit, at every corner, one code
 of quantisation with no margin.
 
-The planted faults are all caught. ungated_plates (plate drivers that ignore pull) gives 5 mistracks
-of 8 on function_tt at tt (code error up to 92.5 LSB), wide_coarse_units (every coarse unit drawn
-two fine units large) moves dnl to 1.84 to 1.93 LSB over its 20 samples, carry_reload (the carry
-reloading fine 32 in place of 31) fails 44 checks of the logic bench, and the fine CDAC's layout
-fault neighbour_bit_unit moves fine_dnl to 1.96 to 2.00 LSB. Both configurations end in `SIGNOFF
-PASS`, and .ci/run ends with pytest's `138 passed`. What stays open is in signoff/pending, which
-`make test` prints after the verdicts: the stretch row, missed, and five findings that are not rows
-of the specification (the solver triggers paced rather than removed, the model's missing
-cross-coupling, scan and the resets entering the tracker's registers with no synchroniser, and
-switching power without glitches).
+The planted faults are all caught. ungated_plates (plate drivers that ignore pull) gives 8 mistracks of 8 on function_tt at tt (code error up to 152 LSB), wide_coarse_units (every coarse unit drawn two fine units large) moves dnl to 1.84 to 1.93 LSB over its 20 samples, carry_reload (the carry reloading fine 32 in place of 31) fails 262 checks of the logic bench, open_pull_isolation (pull's isolation gate enabled for good, so pull follows the unpowered logic's middle level between scans) reads 76296 nW on the power row, and the fine CDAC's layout fault neighbour_bit_unit moves fine_dnl to 1.96 to 2.00 LSB. Both configurations end in `SIGNOFF PASS`, and .ci/run
+ends with pytest's `150 passed`. What stays open is in signoff/pending, which `make test` prints
+after the verdicts: the scan timer, not built yet; the power bench at ss_cold; the CI time; and
+five findings that are not rows of the specification (the solver triggers paced rather than
+removed, the model's missing cross-coupling, switching power without glitches, the lag after a
+long run of steps).
 
-The whole .ci/run took 51 minutes (3071 s, 180 CPU-minutes) on 8 cores, against the specification's
-aim of 30 minutes and under the 90 minutes held as a hard bound: the spec checks took 2134 s and the
-faults 867 s. The attempts that brought it down from 92 minutes (commit 3df683c) are in the design
-notes (Transient runs): xtrtol 7 and reltol 3e-4 under a 10 ns ceiling with pacing nodes that hold
-the step short only while the circuit moves, the offset found by bisection, and the ungated_plates
-fault judged on the track bench at tt alone. A comparison still costs about 8 CPU-seconds at ss_cold
-(the staircase's transistor run, 1409 s over 174 comparisons) against the 5 aimed at.
+The whole .ci/run took 138 minutes (8278 s; spec checks 6148 s, faults 2051 s) on 8 cores, over
+the 60 minutes aimed at here, the specification's aim of 30 and the 120 minutes past which a landing
+is refused. From its 73rd minute to its 114th other runs of this project shared the machine (the
+power, sleep and linearity benches at other corners for the datasheet, and cuts of the power
+bench), which slowed its last staircase run and the faults. The power domains took the converter
+from about 359 to 656 transistors, and a time point costs about as much more: the staircase at
+ss_cold took 5225 CPU-seconds of ngspice beside the other runs, 2388 beside three. `make test` runs
+three runs a core side by side, so that the longest runs start at once, and the faults then rerun
+the track bench at tt for 34 minutes. The attempts on the solver (KLU, a longer step ceiling, a
+narrower pacing of the rail and of delay_short) are in the design notes (Transient runs). What
+remains is a cheaper comparison: a delay_short that the solver can cross in longer steps, and fewer
+devices evaluated at every point (signoff/pending, ci_time).
 
 ![Track bench at tt](doc/track_tt.png)
 
@@ -181,7 +181,7 @@ placed point-symmetric about the centre. A ring of 52 dummies and the core's two
 tied to vss. Each side's top plates are TopMetal2 straps on one bus, and every unit's bottom plate
 reaches its bit through the same Metal4 stub and Metal3 tracks of equal length, so every bit sees
 the same wiring. signoff/cdac_fine.toml holds the array to zero DRC errors, an LVS match, and
-fine_dnl on the extracted, mismatched pair. In the `signoff run` of CI (commit 33c5994) it passed
+fine_dnl on the extracted, mismatched pair. In the `signoff run` of CI (commit f1d1232) it passed
 all three, fine_dnl at most 0.080 LSB over 20 samples at tt, and the planted layout fault (a unit of
 bit 1 wired to bit 2) moved it to 1.96 to 2.00 LSB. `signoff run` draws the mismatch samples at
 tt only, so the other corners come from `signoff sim signoff/cdac_fine.toml bits --corner C
@@ -200,8 +200,8 @@ make test      # signoff run on every configuration in signoff/, then the projec
 
 `make track` prints one line a conversion: the sensor capacitances, how the conversion ended, its
 time, its code, the balance code of its own simulated capacitors, and the error. It runs the whole
-circuit on transistors on one core: the track bench at tt took 11 minutes in the CI run of commit
-33c5994, beside the other benches. `make test` ends with pytest's own summary, after the `signoff
+circuit on transistors on one core: the track bench at tt took 42 minutes in the CI run of commit
+f1d1232, beside twelve other runs on 8 cores. `make test` ends with pytest's own summary, after the `signoff
 run` verdict lines and the list of open items.
 
 `make model` prints the same table for the same sequence on the behavioural model in under a second,
