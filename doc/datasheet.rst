@@ -111,14 +111,14 @@ OR ``busy`` is high, and raises ``ready`` once ``vddl`` is at least 99.7 % of ``
 rail capacitor carries a tick's 2.5 pC with 53.3, 50.1 and 56.2 mV of droop at tt, ss_cold and
 ff_hot (``signoff sim benches/blocks.toml logic_power --corner C`` on the cells of commit 65f7baf,
 unchanged since) and up to 60.0 mV at the crossings of the specification's ranges (Crossings), and
-the flow's late derate takes 90 mV. While ``ready`` is low, a kit gate on ``vdd`` holds every logic output that reaches an
-always-on block at its rest value: the reset switches closed and ``pull``, ``req``, ``strobe``,
-``run``, ``step`` and ``save`` low.
+the flow's late derate takes 90 mV. While ``ready`` is low, a kit gate on ``vdd`` holds every
+logic output that reaches an always-on block at its rest value: the reset switches closed and
+``pull``, ``req``, ``strobe``, ``run``, ``step`` and ``save`` low.
 
 A scan runs as follows. ``scan`` rises and the header turns on; when ``ready`` rises the logic's
 first tick loads the kept code, wake sum and outcome, and the conversion starts as before. At its
 end the logic raises ``save`` for one state and keep takes the new values, so the code pins change
-only then and settle before ``done`` rises. Once ``scan`` has fallen and the pads are grounded,
+only then, together with ``done`` or ``overrun``. Once ``scan`` has fallen and the pads are grounded,
 ``busy`` falls, the header turns off and ``ready`` falls with it. keep's 21 latches hold the code,
 the wake sum and its sign, a pending touch, ``wake`` and the outcome, and drive the pins; ``rst_n``
 loads them at any time and ``ack`` clears ``wake``.
