@@ -195,10 +195,13 @@ The power bench stops at ss_cold
    What was run, each a copy of the run folder to 23 us with ngspice alone: the rail pacing as
    committed, the earlier form (power high and ready low), and the committed form gated by power
    too all stopped at 21.0 us, the last naming vmeter_header_rail#branch; so did a 10 ns fall of
-   scan. With both rail meters and their pacing taken out, the copy ran through 23 us.
-   Cause: not found. The meters are idle copies of logic_power on supplies of their own, with
-   their rails held up or at 0 V, and nothing of them moves at 21 us; the step after the scan
-   source's corner fails in the whole matrix and names a meter's source. Open in signoff/pending
+   scan, either rail meter taken out alone, and 10 Gohm holding the empty meter rail at 0 V, each
+   naming another meter's source. With both rail meters and their pacing taken out, the copy ran
+   through 23 us.
+   Cause: not found. The meters are idle copies of logic_power on supplies of their own, and
+   nothing of them moves at 21 us; the step after the scan source's corner fails in the whole
+   matrix and names whichever source, as the retry defect of ngspice 45 does (Transient runs), so
+   the event that fails first is still to be found in a copy with every node saved. Open in signoff/pending
    (power_ss_cold), so the datasheet gives the average at tt and ff_hot and the sleep current by
    block at every corner.
 
