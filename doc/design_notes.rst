@@ -527,8 +527,11 @@ CI took two hours once the power domains were in
      kept.
    - a 50 ns and a 100 ns step ceiling in place of 10 ns: 9543 and 9431 accepted points against
      11,564 in a 30 us cut at tt, but only 4 % and 5 % less time (198 and 196 s against 206
-     s), since a step between scans takes one or two iterations. Not kept, as the gain does not
-     justify a change that no bench had run through at every corner.
+     s), since a step between scans takes one or two iterations. The whole track bench with a
+     100 ns ceiling (``signoff sim`` beside two other runs): at tt 67,976 points against 75,500, 0
+     mistracks, coarse step 3.65 us, but the largest error moved from 0.548 to 0.587 LSB; at ss_cold
+     it was still running after 46 minutes, against 28 minutes with the 10 ns ceiling beside three
+     other runs, and was stopped by hand. Not kept.
    - the rail's pacing only while the detector trips (rail_up between about 5 % and 95 % of the
      supply, ready low) in place of the whole time from power to ready: 423 points in two scans.
      Kept; with it the track bench ran through at tt, ss_cold and ff_hot (0 mistracks, coarse
