@@ -10,10 +10,11 @@ NAMES = ["conversion_nw", "sleep_nw", "header_off_nw", "recharge_nw", "logic_rai
          "logic_switching_nw", "average_nw"]
 
 
-def figures(path):
+def figures(path, names=NAMES):
+    """Each named figure from a log's lines 'name = value', each printed exactly once."""
     text = Path(path).read_text(errors="replace")
     found = {}
-    for name in NAMES:
+    for name in names:
         values = re.findall(rf"(?m)^{name} = ([-+0-9.eE]+)\s*$", text)
         if len(values) != 1:
             raise ValueError(f"{path} prints {len(values)} lines '{name} = N', not one")

@@ -2,9 +2,9 @@
 """Plots each always-on block's sleep current at several corners from sleep bench runs."""
 
 import argparse
-import re
 import sys
-from pathlib import Path
+
+import plot_power
 
 BLOCKS = ["pad_frontend", "cdac_driver", "comparator", "delay_settle", "delay_short", "logic_power", "keep",
           "input_buffers", "isolation"]
@@ -13,13 +13,8 @@ LABELS = {"input_buffers": "pin input buffers", "isolation": "isolation gates"}
 
 def currents(path):
     """Each block's sleep current in nA from a sleep bench's run.log, and their sum."""
-    text = Path(path).read_text(errors="replace")
-    found = {}
-    for name in BLOCKS + ["blocks"]:
-        values = re.findall(rf"(?m)^sleep_{name}_na\s*=\s*([-+0-9.eE]+)\s*$", text)
-        if len(values) != 1:
-            raise ValueError(f"{path} prints {len(values)} lines 'sleep_{name}_na = N', not one")
-        found[name] = float(values[0])
+    printed = plot_power.figures(path, [f"sleep_{name}_na" for name in BLOCKS + ["blocks"]])
+    found = {name: printed[f"sleep_{name}_na"] for name in BLOCKS + ["blocks"]}
     if any(found[name] <= 0 for name in BLOCKS):
         raise ValueError(f"{path}: a block's sleep current is not positive")
     total = sum(found[name] for name in BLOCKS)
