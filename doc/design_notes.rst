@@ -524,7 +524,8 @@ CI took two hours once the power domains were in
      with ngspice's default two threads, where the sparse factorisation took 74 s. With one
      thread, as signoff runs it, the 20 us cut at tt took 137.7 s against 143.5 s with the same
      time points, and KLU needed a shunt of 1e-15 S on every node to find an operating point. Not
-     kept.
+     kept then; taken up again below, since the cut at tt had hidden what the solver costs at
+     ss_cold.
    - a 50 ns and a 100 ns step ceiling in place of 10 ns: 9543 and 9431 accepted points against
      11,564 in a 30 us cut at tt, but only 4 % and 5 % less time (198 and 196 s against 206
      s), since a step between scans takes one or two iterations. The whole track bench with a
@@ -547,11 +548,34 @@ CI took two hours once the power domains were in
 
    Result: the CI run of commit f1d1232 took 138 minutes (spec checks 6148 s, faults 2051 s), with
    other runs of this project on the machine for 41 minutes of it; the staircase at ss_cold took
-   5225 CPU-seconds of ngspice, against 2388 beside three other runs, and ended the spec checks,
-   and the faults' track bench at tt took 34 minutes. That is past the 120 minutes after which a
-   landing is refused. The 60 minutes aimed at need about half of today's cost a comparison. The points while delay_short is in flight are the circuit's own, so the step is a
+   5225 CPU-seconds of ngspice, against 2388 with KLU beside three other runs, and ended the spec
+   checks, and the faults' track bench at tt took 34 minutes. That is past the 120 minutes after
+   which a landing is refused. The 60 minutes aimed at need a comparison at about half of today's
+   cost. The points while delay_short is in flight are the circuit's own, so the step is a
    delay_short whose ramp and detector the solver can cross in longer steps (signoff/pending,
    delay_short_trigger), together with fewer devices evaluated at every point.
+
+   Second look, at one thread at ss_cold: in a 3 us cut of the track bench's run folder at
+   ss_cold with ``set num_threads=1``, the default sparse solver's factorisation took 111 s and
+   device evaluation 105 s of 21,018 iterations (thirteen copies side by side); at tt the same cut
+   took 3.3 s of factorisation and 47.8 s of evaluation. So at ss_cold half of every iteration
+   was the factorisation, whose pivots at -40 C fill the matrix in. With KLU and the 1e15 ohm
+   shunt, each copy alone: 71 s against 142 s at ss_cold (factorisation 2.8 s, the same 21,088
+   iterations within 0.4 %), 53 s against 57 s at tt. The ss_cold runs are the longest of the CI
+   (track, step and staircase), and the CI's staircase at ss_cold had run 656,259 iterations at
+   8.0 ms each against 4.8 ms at tt. Runs side by side cost little: eight copies of the cut took
+   146 s of CPU each and thirteen 152 s, against 142 s alone.
+   Kept: every run of signoff/suctrak.toml uses KLU with the shunt, which draws at most 1 fA a
+   node at 1 V; the power bench at tt read 8.8735 nW against 8.873 nW, its sleep 3.8282 nW against
+   3.8275 nW (``signoff sim signoff/suctrak.toml power --corner tt``). The whole track bench at
+   tt, ss_cold and ff_hot and the staircase at ss_cold had given the same figures with KLU in the
+   rail pacing attempt above.
+   Also measured, in a 30 us cut of the interferer bench at tt with KLU (one conversion, then the
+   scan's rest): 10,742 points and 48,004 iterations, 7,099 of the points while run was high in
+   about 1 us, 3,993 of them while delay_short was in flight at a mean step of 0.104 ns. Without
+   delay_short's pacing the flight took 0.160 ns steps and the cut 5 % fewer iterations; with a
+   100 ns ceiling 9 % fewer iterations but 3 % less time. Not kept: neither is worth the trips
+   that the pacing guards.
 
 Pad excursion
 -------------
