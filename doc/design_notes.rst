@@ -187,7 +187,7 @@ The isolation leaks more than planned
    ready_b's driver in logic_power.
 
 
-The power bench stops at ss_cold
+The power bench stopped at ss_cold
    Symptom: ``signoff sim signoff/suctrak.toml power --corner ss_cold`` on commit f1d1232 stopped
    with "Timestep too small; time = 2.1e-05, timestep = 2.5e-21: trouble with node
    vmeter_rail_supply#branch", at the fall of the first scan, 20 us after its rise. tt and ff_hot
@@ -198,12 +198,15 @@ The power bench stops at ss_cold
    scan, either rail meter taken out alone, and 10 Gohm holding the empty meter rail at 0 V, each
    naming another meter's source. With both rail meters and their pacing taken out, the copy ran
    through 23 us.
-   Cause: not found. The meters are idle copies of logic_power on supplies of their own, and
-   nothing of them moves at 21 us; the step after the scan source's corner fails in the whole
-   matrix and names whichever source, as the retry defect of ngspice 45 does (Transient runs), so
-   the event that fails first is still to be found in a copy with every node saved. Open in signoff/pending
-   (power_ss_cold), so the datasheet gives the average at tt and ff_hot and the sleep current by
-   block at every corner.
+   First reading: the meters are idle copies of logic_power on supplies of their own, and nothing
+   of them moves at 21 us; the step after the scan source's corner fails in the whole matrix and
+   names whichever source, as the retry defect of ngspice 45 does (Transient runs).
+   Cause: the default sparse solver at ss_cold, whose factorisation also took half of every
+   iteration there (Transient runs, CI took two hours). The same copy to 23 us with KLU and the
+   1e15 ohm shunt ran through in 121 s.
+   Fix: every run of signoff/suctrak.toml uses KLU with the shunt. ``signoff sim
+   signoff/suctrak.toml power --corner ss_cold`` on commit 985c3c1 ran through in 9.3 minutes and
+   read 4.02 nW, so the datasheet gives the average at every corner.
 
 Transient runs
 --------------
