@@ -387,7 +387,7 @@ is on in each scan (the typical Liberty's figure brought to the corner by its ce
 (12 ticks), and the recharge of its nets. Every part is taken over one 38 Hz scan period. The tt
 column is the CI run of commit f1d1232, and ff_hot is ``signoff sim signoff/suctrak.toml power
 --corner ff_hot`` on the same commit. At ss_cold the bench stops at the first scan's fall (design
-notes, Power domains; signoff/pending, power_ss_cold), and its sleep by block is below.
+notes, Power domains; signoff/pending, power_first_fall), and its sleep by block is below.
 
 .. list-table::
    :header-rows: 1

@@ -187,7 +187,7 @@ The isolation leaks more than planned
    ready_b's driver in logic_power.
 
 
-The power bench stopped at ss_cold
+The power bench stops at the first scan's fall
    Symptom: ``signoff sim signoff/suctrak.toml power --corner ss_cold`` on commit f1d1232 stopped
    with "Timestep too small; time = 2.1e-05, timestep = 2.5e-21: trouble with node
    vmeter_rail_supply#branch", at the fall of the first scan, 20 us after its rise. tt and ff_hot
@@ -198,15 +198,18 @@ The power bench stopped at ss_cold
    scan, either rail meter taken out alone, and 10 Gohm holding the empty meter rail at 0 V, each
    naming another meter's source. With both rail meters and their pacing taken out, the copy ran
    through 23 us.
-   First reading: the meters are idle copies of logic_power on supplies of their own, and nothing
-   of them moves at 21 us; the step after the scan source's corner fails in the whole matrix and
-   names whichever source, as the retry defect of ngspice 45 does (Transient runs).
-   Cause: the default sparse solver at ss_cold, whose factorisation also took half of every
-   iteration there (Transient runs, CI took two hours). The same copy to 23 us with KLU and the
-   1e15 ohm shunt ran through in 121 s.
-   Fix: every run of signoff/suctrak.toml uses KLU with the shunt. ``signoff sim
-   signoff/suctrak.toml power --corner ss_cold`` on commit 985c3c1 ran through in 9.3 minutes and
-   read 4.02 nW, so the datasheet gives the average at every corner.
+   With KLU and the 1e15 ohm shunt (Transient runs, CI took two hours) the same copy ran through
+   23 us in 121 s, and ``signoff sim signoff/suctrak.toml power --corner ss_cold`` on commit
+   985c3c1 ran through in 9.3 minutes (4.02 nW); but the same command at ff_hot then stopped at
+   21 us, naming vmeter_header_rail#branch. tt runs through with either solver (8.8735 nW with
+   KLU).
+   Cause: not found. The meters are idle copies of logic_power on supplies of their own, and
+   nothing of them moves at 21 us; the step after the scan source's corner fails in the whole
+   matrix and names whichever source, as the retry defect of ngspice 45 does, and the corner at
+   which it fails moves with the solver, as such stops move with any small change (Transient
+   runs). The event that fails first is still to be found in a copy with every node saved. Open in
+   signoff/pending (power_first_fall); the power row is judged at tt, and the datasheet gives
+   ss_cold from the KLU run and ff_hot from the run of commit f1d1232.
 
 Transient runs
 --------------

@@ -111,7 +111,7 @@ the 30 pF rail 1.77 nW, the logic's leakage for the 20 us that it is on 0.04 nW,
 holds the code and the wake state in 21 latches on the always-on supply. At ff_hot the same bench
 gives 295 nW, 97 % of it the always-on blocks and the header leaking at 85 C (`signoff sim
 signoff/suctrak.toml power --corner ff_hot` on commit f1d1232); at ss_cold the bench stops
-(signoff/pending, power_ss_cold), and the sleep bench gives 0.24 nA for every always-on block
+(signoff/pending, power_first_fall), and the sleep bench gives 0.24 nA for every always-on block
 together against 4.22 nA at tt and 220 nA at ff_hot. The staircase (model_agreement) runs six
 levels one coarse LSB apart at a constant pad sum, on the transistors and on the model with its
 values simulated at the same corner; the two agree to 1 LSB, the limit, at every corner, one code
