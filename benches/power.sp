@@ -15,8 +15,11 @@ Suctrak conversion energy and sleep current
 .csparam rail_start={scan2 - 0.5u} rail_stop={scan2 + 2.5u}
 
 * CONTROL
-Vscan scan_source 0 pwl(0 0 {scan1} 0 {scan1 + 1n} {vdd} {scan1 + scan_high} {vdd} {scan1 + scan_high + 1n} 0
-+ {scan2} 0 {scan2 + 1n} {vdd} {scan2 + scan_high} {vdd} {scan2 + scan_high + 1n} 0)
+* Each scan edge is a smooth step of about 1 ns with no corner: the first step after the corner of a
+* piecewise-linear scan's fall stopped the bench at 21 us, at ss_cold with the default solver and at
+* ff_hot with KLU, while every node was at rest (design notes, Power domains).
+.func edge(t0) {0.5 * (1 + tanh((time - t0 - 0.5n) / 0.25n))}
+Bscan scan_source 0 v = {vdd} * (edge({scan1}) - edge({scan1 + scan_high}) + edge({scan2}) - edge({scan2 + scan_high}))
 Vrst rst_source 0 pwl(0 {vdd} 100n {vdd} 101n 0 300n 0 301n {vdd})
 
 * SENSORS
@@ -34,8 +37,7 @@ Vquiet finger_cm 0 0
 * it between scans. So one copy brings an empty rail up at the second scan, for the recharge of each
 * scan, and the other holds its rail at 0 V, for the header's off current between scans.
 Vmeter_rail_supply meter_rail_vdd 0 {vdd}
-Vmeter_rail_scan mr_scan_source 0 pwl(0 0 {scan2} 0 {scan2 + 1n} {vdd} {scan2 + scan_high} {vdd}
-+ {scan2 + scan_high + 1n} 0)
+Bmeter_rail_scan mr_scan_source 0 v = {vdd} * (edge({scan2}) - edge({scan2 + scan_high}))
 Xmeter_rail_scan mr_scan mr_scan_source meter_rail_vdd 0 sg13g2_buf_1
 Xmeter_rail mr_scan 0 mr_power mr_ready mr_ready_b mr_vddl meter_rail_vdd 0 logic_power
 Cmeter_rail_ready mr_ready 0 20f

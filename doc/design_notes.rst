@@ -187,7 +187,7 @@ The isolation leaks more than planned
    ready_b's driver in logic_power.
 
 
-The power bench stops at the first scan's fall
+The power bench stopped at the first scan's fall
    Symptom: ``signoff sim signoff/suctrak.toml power --corner ss_cold`` on commit f1d1232 stopped
    with "Timestep too small; time = 2.1e-05, timestep = 2.5e-21: trouble with node
    vmeter_rail_supply#branch", at the fall of the first scan, 20 us after its rise. tt and ff_hot
@@ -197,19 +197,21 @@ The power bench stops at the first scan's fall
    too all stopped at 21.0 us, the last naming vmeter_header_rail#branch; so did a 10 ns fall of
    scan, either rail meter taken out alone, and 10 Gohm holding the empty meter rail at 0 V, each
    naming another meter's source. With both rail meters and their pacing taken out, the copy ran
-   through 23 us.
-   With KLU and the 1e15 ohm shunt (Transient runs, CI took two hours) the same copy ran through
-   23 us in 121 s, and ``signoff sim signoff/suctrak.toml power --corner ss_cold`` on commit
-   985c3c1 ran through in 9.3 minutes (4.02 nW); but the same command at ff_hot then stopped at
-   21 us, naming vmeter_header_rail#branch. tt runs through with either solver (8.8735 nW with
-   KLU).
-   Cause: not found. The meters are idle copies of logic_power on supplies of their own, and
-   nothing of them moves at 21 us; the step after the scan source's corner fails in the whole
-   matrix and names whichever source, as the retry defect of ngspice 45 does, and the corner at
-   which it fails moves with the solver, as such stops move with any small change (Transient
-   runs). The event that fails first is still to be found in a copy with every node saved. Open in
-   signoff/pending (power_first_fall); the power row is judged at tt, and the datasheet gives
-   ss_cold from the KLU run and ff_hot from the run of commit f1d1232.
+   through 23 us. With KLU and the 1e15 ohm shunt (Transient runs, CI took two hours) the copy
+   ran through, and ``signoff sim signoff/suctrak.toml power --corner ss_cold`` on commit 985c3c1
+   read 4.02 nW; but the same command at ff_hot then stopped at 21 us, naming
+   vmeter_header_rail#branch.
+   Cause: the corner of the piecewise-linear scan source where its fall begins. A copy of the
+   ff_hot run folder with every node saved from 20.95 us: every node at rest, the last accepted
+   point exactly at 21.000 us, the corner, and the first step after it failed, as the retry
+   defect of ngspice 45 does (Transient runs). Which corner fails moves with the solver, as such
+   stops move with any small change.
+   Fix: both scan sources of the power bench (the converter's and the rail meter's) are smooth
+   tanh steps of about 1 ns with no corner, as the sensor windows of the converter benches have
+   been since their own stop. The copy at ff_hot then ran through 21.1 us. ``signoff sim
+   signoff/suctrak.toml power`` with the smooth scan: 8.8732 nW at tt against 8.8735 nW with the
+   corners, 295.22 nW at ff_hot and 4.0199 nW at ss_cold, on the working tree after commit
+   2794740 with this change alone.
 
 Transient runs
 --------------
