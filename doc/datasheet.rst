@@ -166,9 +166,10 @@ Specification and results
 -------------------------
 
 Every figure below comes from the ``signoff run`` of both configurations in one .ci/run on a clean
-clone of commit f1d1232 on 8 cores, unless its row names another run. The whole .ci/run took
-138 minutes (8278 s; spec checks 6148 s, faults 2051 s). The fine CDAC is simulated as extracted from its layout, every other block on the
-schematic: hand-written SPICE with junction areas and estimated wire loads. The linearity rows come
+clone of commit 2794740 on 8 cores, unless its row names another run; every row's figure equals that of
+the CI run of commit f1d1232 to its printed digits, and the plots below name that run. The whole
+.ci/run took 80 minutes (4772 s; spec checks 3011 s, faults 1689 s). The fine CDAC is simulated as
+extracted from its layout, every other block on the schematic: hand-written SPICE with junction areas and estimated wire loads. The linearity rows come
 from the real-number model with the capacitances, the pad parasitic and the comparator offset
 simulated in the same run for each mismatch sample, and model_agreement compares that model with
 the transistors.
@@ -349,10 +350,10 @@ Other figures of the same run:
      - -59 mV
      - -188 mV
      - track
-   * - transistor run of the staircase, CPU seconds of ngspice
-     - 2502 s
-     - 5225 s
-     - 2357 s
+   * - transistor run of the staircase, CPU seconds of ngspice (KLU)
+     - 1896 s
+     - 2402 s
+     - 1873 s
      - staircase
 
 A tracking conversion ends on one of the two codes beside its balance, so code errors up to 1 LSB
@@ -384,10 +385,10 @@ give the recharge of an emptied rail at each scan and the header's off current w
 part comes from the flow run in the bench's own folder: its leakage for the 20 us that the header
 is on in each scan (the typical Liberty's figure brought to the corner by its cells simulated at
 25 C and at the corner), its switching from the activity of one conversion and the sleep after it
-(12 ticks), and the recharge of its nets. Every part is taken over one 38 Hz scan period. The tt
-column is the CI run of commit f1d1232, and ff_hot is ``signoff sim signoff/suctrak.toml power
---corner ff_hot`` on the same commit. At ss_cold the bench stops at the first scan's fall (design
-notes, Power domains; signoff/pending, power_first_fall), and its sleep by block is below.
+(12 ticks), and the recharge of its nets. Every part is taken over one 38 Hz scan period. Each
+column is ``signoff sim signoff/suctrak.toml power --corner C`` on commit 79eb71d, whose scan edges
+are smooth steps with no corner (design notes, Power domains); the CI run of commit 2794740, with
+the scan's corners, read 8.8735 nW at tt against 8.8732 nW here.
 
 .. list-table::
    :header-rows: 1
@@ -395,44 +396,55 @@ notes, Power domains; signoff/pending, power_first_fall), and its sleep by block
    * - Item
      - Budget
      - tt
+     - ss_cold
      - ff_hot
    * - Conversion of an unchanged pad pair, both rails
      - 50 pJ
-     - 25.53 pJ, 0.97 nW
-     - 33.99 pJ, 1.29 nW
+     - 25.52 pJ, 0.97 nW
+     - 22.11 pJ, 0.84 nW
+     - 33.96 pJ, 1.29 nW
    * - Always-on sleep, both rails
      - 5 nW with the header
      - 3.83 nW (3.18 nA from vdd, 0.01 nA from vref)
+     - 0.26 nW (0.215 nA from vdd, 0.000 nA from vref)
      - 251.73 nW (208.85 nA from vdd, 0.92 nA from vref)
    * - Header off, ``vddl`` at 0 V
      -
      - 0.62 nW (0.52 nA)
+     - 0.02 nW (0.014 nA)
      - 36.01 nW (30.01 nA)
    * - Recharge of the 30 pF rail each scan
      - 3.5 nW for the gated logic
      - 1.77 nW (46.6 pJ)
-     - 1.91 nW (50.3 pJ)
+     - 1.57 nW (41.4 pJ)
+     - 1.91 nW (50.2 pJ)
    * - Recharge of the logic's nets each scan
      -
      - 0.22 nW (3.95 pF)
+     - 0.18 nW
      - 0.26 nW
    * - Logic leakage while on
      -
      - 0.04 nW (55.8 nW for 20 us)
+     - 0.003 nW (4.42 nW for 20 us)
      - 2.30 nW (3024 nW for 20 us)
    * - Logic switching
      -
      - 1.42 nW (37.5 pJ over 12 ticks)
+     - 1.15 nW
      - 1.72 nW
    * - Average power
      - 45 nW (25 nW stretch)
      - 8.87 nW
-     - 295.23 nW
+     - 4.02 nW
+     - 295.22 nW
 
 The rows judge the average at tt, 8.87 nW against 45 nW and the 25 nW stretch. At ff_hot the
 always-on blocks and the header's off current are 97 % of the average: they leak 66 and 58 times
-more than at tt. Every current is counted at 1.2 V. The logic's switching at ff_hot is the typical
-Liberty's energy scaled by the square of the corner's supply, an estimate.
+more than at tt. At ss_cold the leakage nearly vanishes, and the charge moved at each scan (the
+conversion, the rail's recharge, the logic's switching and nets) is 93 % of the 4.02 nW. Every
+current is counted at 1.2 V. The logic's switching at ss_cold and ff_hot is the typical Liberty's
+energy scaled by the square of the corner's supply, an estimate.
 
 .. figure:: power.png
 
@@ -506,7 +518,7 @@ delay_short edge of its process and supply over -40 C to 85 C and the resistor c
 is 5 % times the slowing of a 90 mV droop of the gated rail (1.226 slow, 1.136 fast), the early
 derate 5 %. Fill is plain, with no decap and no port buffers (every port meets a kit cell inside
 the macro), and the resizer meets hold with plain buffers, as the delay cells are kept out. In the
-flow bench of the CI run of commit f1d1232: 399 cells (32
+flow bench of the CI run of commit 2794740: 399 cells (32
 registers, 12 clock buffers, 23 hold buffers) and 1589 fill cells, 0 violations, setup slack
 1.825 ns at the fast corner and 3.250 ns at the slow one, and hold slack 0.034 ns at the fast
 corner and 0.003 ns at the slow one. scan, rst_n and ack each reach exactly one register.

@@ -578,6 +578,15 @@ CI took two hours once the power domains were in
    3.8275 nW (``signoff sim signoff/suctrak.toml power --corner tt``). The whole track bench at
    tt, ss_cold and ff_hot and the staircase at ss_cold had given the same figures with KLU in the
    rail pacing attempt above.
+   Result: the CI run of commit 2794740 took 80 minutes (4772 s; spec checks 3011 s, faults 1689 s),
+   against 138 minutes, with every row's figure as in the run of commit f1d1232 to its printed
+   digits (the conversion energy moved from 25.53 to 25.52 pJ). The staircase at ss_cold took 2402
+   CPU-seconds (656,603 iterations, 3.7 ms each) and ended the spec checks; the track bench at tt
+   took 1927 s beside the other runs. The faults take as long as the track bench at tt with ungated
+   plates, whose walking conversions take longer than the passing ones. From the 33rd minute single
+   runs of this project used cores that the CI left idle. Still over the 60 minutes aimed at
+   (signoff/pending, ci_time): the two stages end on a single run each, so what remains is a cheaper
+   comparison, not more runs side by side.
    Also measured, in a 30 us cut of the interferer bench at tt with KLU (one conversion, then the
    scan's rest): 10,742 points and 48,004 iterations, 7,099 of the points while run was high in
    about 1 us, 3,993 of them while delay_short was in flight at a mean step of 0.104 ns. Without

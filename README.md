@@ -56,7 +56,8 @@ delay that times the pads' return to ground at the end of a conversion fires no 
 ## Results
 
 The results come from the `signoff run` of both configurations in one .ci/run on a clean clone of
-commit f1d1232 on 8 cores, which took 138 minutes (8278 s). The fine CDAC is simulated as
+commit 2794740 on 8 cores, which took 80 minutes (4772 s); every row's figure equals that of the
+CI run of commit f1d1232 to its printed digits. The fine CDAC is simulated as
 extracted from its layout, every other block on the schematic: hand-written SPICE with junction
 areas and estimated wire loads. A row's worst corner is given, and its margin to the limit. The Suctrak datasheet holds
 the same figures with the plots.
@@ -92,8 +93,8 @@ Other figures of the same run:
 | lowest pad voltage (pad_min_mv) | -121 mV | -59 mV | -188 mV | track (14.6 pF scan) |
 | fine LSB at a pad sum of 18.4 pF | 43.83 fF | 46.17 fF | 41.51 fF | step |
 | coarse unit in fine units (coarse_to_fine) | 32.01 | 32.20 | 31.78 | step |
-| transistor run of the staircase (ngspice CPU, 13 runs on 8 cores) | 2502 s | 5225 s | 2357 s | staircase |
-| conversion energy of an unchanged pad pair | 25.53 pJ | | | power |
+| transistor run of the staircase (ngspice CPU with KLU, 13 runs on 8 cores) | 1896 s | 2402 s | 1873 s | staircase |
+| conversion energy of an unchanged pad pair | 25.52 pJ | | | power |
 | always-on sleep, both rails at 1.2 V | 3.83 nW (3.18 nA from vdd, 0.01 nA from vref) | | | power |
 | header off, rail recharge | 0.62 nW, 1.77 nW | | | power |
 | routed logic: leakage while on, switching, nets' recharge | 0.04 nW, 1.42 nW, 0.22 nW | | | power |
@@ -104,38 +105,36 @@ with only switched capacitance counted as CDAC and the coarse and fine units tak
 run's own meters (design notes, Drawn fine CDAC). A tracking conversion ends on one of the two codes
 beside its balance, so errors up to 1 LSB are its quantisation.
 
-The average power is 8.87 nW at tt against 45 nW and the 25 nW stretch: conversion 0.97 nW
-(25.53 pJ at 38 Hz), always-on sleep 3.83 nW, the header's off current 0.62 nW, the recharge of
+The average power is 8.87 nW at tt against 45 nW and the 25 nW stretch (8.8735 nW in the CI run,
+8.8732 nW with the power bench's smooth scan edges of commit 79eb71d): conversion 0.97 nW
+(25.52 pJ at 38 Hz), always-on sleep 3.83 nW, the header's off current 0.62 nW, the recharge of
 the 30 pF rail 1.77 nW, the logic's leakage for the 20 us that it is on 0.04 nW, its switching
 1.42 nW and the recharge of its nets 0.22 nW. The logic is switched off between scans, and keep
 holds the code and the wake state in 21 latches on the always-on supply. At ff_hot the same bench
-gives 295 nW, 97 % of it the always-on blocks and the header leaking at 85 C (`signoff sim
-signoff/suctrak.toml power --corner ff_hot` on commit f1d1232); at ss_cold the bench stops
-(signoff/pending, power_first_fall), and the sleep bench gives 0.24 nA for every always-on block
-together against 4.22 nA at tt and 220 nA at ff_hot. The staircase (model_agreement) runs six
+gives 295 nW, 97 % of it the always-on blocks and the header leaking at 85 C, and at ss_cold
+4.02 nW, 93 % of it the charge moved at each scan (`signoff sim signoff/suctrak.toml power
+--corner C` on commit 79eb71d). The sleep bench gives 0.24 nA for every always-on block together
+at ss_cold against 4.22 nA at tt and 220 nA at ff_hot. The staircase (model_agreement) runs six
 levels one coarse LSB apart at a constant pad sum, on the transistors and on the model with its
 values simulated at the same corner; the two agree to 1 LSB, the limit, at every corner, one code
 of quantisation with no margin.
 
 The planted faults are all caught. ungated_plates (plate drivers that ignore pull) gives 8 mistracks of 8 on function_tt at tt (code error up to 152 LSB), wide_coarse_units (every coarse unit drawn two fine units large) moves dnl to 1.84 to 1.93 LSB over its 20 samples, carry_reload (the carry reloading fine 32 in place of 31) fails 262 checks of the logic bench, open_pull_isolation (pull's isolation gate enabled for good, so pull follows the unpowered logic's middle level between scans) reads 76296 nW on the power row, and the fine CDAC's layout fault neighbour_bit_unit moves fine_dnl to 1.96 to 2.00 LSB. Both configurations end in `SIGNOFF PASS`, and .ci/run
-ends with pytest's `150 passed`. What stays open is in signoff/pending, which `make test` prints
-after the verdicts: the scan timer, not built yet; the power bench at ss_cold; the CI time; and
-five findings that are not rows of the specification (the solver triggers paced rather than
+ends with pytest's `155 passed`. What stays open is in signoff/pending, which `make test` prints
+after the verdicts: the scan timer, not built yet; the CI time; and four findings that are not rows of the specification (the solver triggers paced rather than
 removed, the model's missing cross-coupling, switching power without glitches, the lag after a
 long run of steps).
 
-The whole .ci/run took 138 minutes (8278 s; spec checks 6148 s, faults 2051 s) on 8 cores, over
-the 60 minutes aimed at here, the specification's aim of 30 and the 120 minutes past which a landing
-is refused. From its 73rd minute to its 114th other runs of this project shared the machine (the
-power, sleep and linearity benches at other corners for the datasheet, and cuts of the power
-bench), which slowed its last staircase run and the faults. The power domains took the converter
-from about 359 to 656 transistors, and a time point costs about as much more: the staircase at
-ss_cold took 5225 CPU-seconds of ngspice beside the other runs, 2388 beside three. `make test` runs
-three runs a core side by side, so that the longest runs start at once, and the faults then rerun
-the track bench at tt for 34 minutes. The attempts on the solver (KLU, a longer step ceiling, a
-narrower pacing of the rail and of delay_short) are in the design notes (Transient runs). What
-remains is a cheaper comparison: a delay_short that the solver can cross in longer steps, and fewer
-devices evaluated at every point (signoff/pending, ci_time).
+The whole .ci/run took 80 minutes (4772 s; spec checks 3011 s, faults 1689 s) on 8 cores, against
+138 minutes for commit f1d1232, but over the 60 minutes aimed at here and the specification's aim
+of 30. From its 33rd minute on, single runs of this project used one of the cores that the CI
+left idle (cuts of the power bench, then the power bench at three corners for the datasheet). Every
+run now uses KLU: the default sparse solver's factorisation took half of every iteration at ss_cold,
+and the staircase at ss_cold fell from 5225 to 2402 CPU-seconds of ngspice. The spec checks end
+with that staircase, and the faults rerun the track bench at tt (about 28 minutes with ungated
+plates). The power domains took the converter from about 359 to 656 transistors; what remains is
+a cheaper comparison: a delay_short that the solver can cross in longer steps, and fewer devices
+evaluated at every point (design notes, Transient runs; signoff/pending, ci_time).
 
 ![Track bench at tt](doc/track_tt.png)
 
@@ -181,7 +180,7 @@ placed point-symmetric about the centre. A ring of 52 dummies and the core's two
 tied to vss. Each side's top plates are TopMetal2 straps on one bus, and every unit's bottom plate
 reaches its bit through the same Metal4 stub and Metal3 tracks of equal length, so every bit sees
 the same wiring. signoff/cdac_fine.toml holds the array to zero DRC errors, an LVS match, and
-fine_dnl on the extracted, mismatched pair. In the `signoff run` of CI (commit f1d1232) it passed
+fine_dnl on the extracted, mismatched pair. In the `signoff run` of CI (commit 2794740) it passed
 all three, fine_dnl at most 0.080 LSB over 20 samples at tt, and the planted layout fault (a unit of
 bit 1 wired to bit 2) moved it to 1.96 to 2.00 LSB. `signoff run` draws the mismatch samples at
 tt only, so the other corners come from `signoff sim signoff/cdac_fine.toml bits --corner C
@@ -200,8 +199,8 @@ make test      # signoff run on every configuration in signoff/, then the projec
 
 `make track` prints one line a conversion: the sensor capacitances, how the conversion ended, its
 time, its code, the balance code of its own simulated capacitors, and the error. It runs the whole
-circuit on transistors on one core: the track bench at tt took 42 minutes in the CI run of commit
-f1d1232, beside twelve other runs on 8 cores. `make test` ends with pytest's own summary, after the `signoff
+circuit on transistors on one core: the track bench at tt took 32 minutes in the CI run of commit
+2794740, beside twelve other runs on 8 cores, and 21 minutes beside three. `make test` ends with pytest's own summary, after the `signoff
 run` verdict lines and the list of open items.
 
 `make model` prints the same table for the same sequence on the behavioural model in under a second,
