@@ -406,7 +406,7 @@ the scan's corners, read 8.8735 nW at tt against 8.8732 nW here.
    * - Always-on sleep, both rails
      - 5 nW with the header
      - 3.83 nW (3.18 nA from vdd, 0.01 nA from vref)
-     - 0.26 nW (0.215 nA from vdd, 0.000 nA from vref)
+     - 0.26 nW (0.215 nA from vdd, -0.0002 nA from vref, as printed)
      - 251.73 nW (208.85 nA from vdd, 0.92 nA from vref)
    * - Header off, ``vddl`` at 0 V
      -
